@@ -1,0 +1,40 @@
+* analog top of the channel
+
+.include gwalock_tia.spice
+.include gwalock_core.spice
+.include gwalock_cmp.spice
+.include gwalock_bias.spice
+.include gwalock_drv.spice
+
+.subckt gwalock_afe elec vref vclamp istep clk pdl clampl loil loql chopl upil dnil upql dnql rstl
++ hi_i lo_i_cmp hi_q lo_q_cmp vtia vdd vss
+
+* bias and references
+xbias pd pd_b istep ib_tia ib_mi ib_mq vstn vstp vcm vthp vthn vdd vss gwalock_bias
+
+* switch drivers
+xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
++ lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b
++ vdd vss gwalock_drv
+
+* transimpedance stage, output joined to the feedback network
+xtia elec vref vclamp vtia vtia ib_tia clamp clamp_b vdd vss gwalock_tia
+
+* multipliers and integrators
+xcore vref vtia ib_mi ib_mq vcm vstn vstp lo_i lo_i_b lo_q lo_q_b chop chop_b
++ up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b intp_i intn_i intp_q intn_q vdd vss
++ gwalock_core
+
+* threshold comparators, the lower ones with swapped inputs
+xchi intp_i intn_i vthp vthn clkc hi_i hib_i vdd vss gwalock_cmp
+xcli intn_i intp_i vthp vthn clkc lo_i_cmp lob_i vdd vss gwalock_cmp
+xchq intp_q intn_q vthp vthn clkc hi_q hib_q vdd vss gwalock_cmp
+xclq intn_q intp_q vthp vthn clkc lo_q_cmp lob_q vdd vss gwalock_cmp
+
+* wire loads
+cw1 vthp vss 20f
+cw2 vthn vss 20f
+cw3 clkc vss 20f
+cw4 vcm vss 10f
+
+.ends gwalock_afe

@@ -1,0 +1,42 @@
+* integrator with output chopper, reset and charge steps
+
+.subckt gwalock_integ inp inn chop chop_b up up_b dn dn_b rst rst_b vstn vstp intp intn vdd vss
+
+* output chopper, pmos because the nodes sit at 0.62 to 0.82 V
+* chop = 0 passes inp to intp
+xka intp chop inp vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xkb intn chop inn vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xkc intp chop_b inn vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xkd intn chop_b inp vdd sg13_lv_pmos w=1u l=0.5u ng=1
+
+* integrating capacitors, 3 pF each
+xcp intp vss cap_cmim w=44.7e-6 l=44.7e-6
+xcn intn vss cap_cmim w=44.7e-6 l=44.7e-6
+
+* differential reset, small for little charge injection
+xrn intp rst intn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrp intp rst_b intn vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* step sources, copies of the bias block's 80 nA diodes
+xsn nsn vstn vss vss sg13_lv_nmos w=2u l=8u ng=1
+xsp nsp vstp vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+
+* up moves charge from intp to intn, dn the reverse
+xun intp up_b nsn vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xup nsp up_b intn vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xdn intn dn_b nsn vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xdp nsp dn_b intp vdd sg13_lv_pmos w=1u l=0.5u ng=1
+
+* idle: the sink rests at vdd and the source at vss, so neither saturates off
+xin1 vdd up ni1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xin2 ni1 dn nsn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xip1 nsp up_b ni2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xip2 ni2 dn_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* wire loads
+cw1 intp vss 10f
+cw2 intn vss 10f
+cw3 nsn vss 2f
+cw4 nsp vss 2f
+
+.ends gwalock_integ
