@@ -1,0 +1,59 @@
+wakeup: pd release with the calibration resistor driven
+.include ../spice/gwalock_afe.spice
+.include gwalock_ctrl.inc
+
+.param tr=5n tclk=2.5u tref=100u tstart=26.25u tup=30u
+
+* supply and logic inputs: down until tup
+vdd vdd 0 {vdd}
+vss vss 0 0
+vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tclk/2-tr} {tclk})
+rck ck clk 1k
+vrn rn 0 pwl(0 0 1u 0 {1u+tr} {vdd})
+rrn rn rst_n 1k
+vpd pdin 0 pwl(0 {vdd} {tup} {vdd} {tup+tr} 0)
+rpd pdin pd 1k
+vri ri 0 pulse(0 {vdd} {tstart} {tr} {tr} {tref/2-tr} {tref})
+rri ri ref_i 1k
+vrq rq 0 pulse(0 {vdd} {tstart+10*tclk} {tr} {tr} {tref/2-tr} {tref})
+rrq rq ref_q 1k
+vr vr 0 0.6
+rr vr vref 10k
+vcl vcl 0 0.6
+rcl vcl vclamp 1k
+bst vdd istep i = 80n * tanh((v(vdd) - v(istep)) / 50m)
+
+* calibration resistor, driven
+vs vs 0 sin(0.6 10m 10k {tstart})
+rsrc vs stim 100
+rcal stim elec 99.9k
+cel elec 0 2p
+
+xafe elec vref vclamp istep clk pdl clampl loil loql chopl upil dnil upql dnql rstl
++ hi_i lo_i_cmp hi_q lo_q_cmp vtia vdd vss gwalock_afe
+xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql chopl
++ upil dnil upql dnql rstl ready valid ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 vdd vss gwalock_ctrl_cosim
+
+.option method=gear reltol=1e-4
+.control
+save v(pdin) v(pd) v(ready) v(vtia) v(pdl) v(clampl)
+tran 20n 160u 0 50n
+let half = v(vdd)[0] / 2
+meas tran tdown when v(pd)=half fall=1
+meas tran tready when v(ready)=half rise=1
+meas tran tbias when v(pdl)=half fall=1
+meas tran tclamp when v(clampl)=half fall=1
+let ready_us = (tready - tdown) * 1e6
+let bias_release_us = (tbias - tdown) * 1e6
+let clamp_release_us = (tclamp - tdown) * 1e6
+echo "ready_us = $&ready_us"
+echo "bias_release_us = $&bias_release_us"
+echo "clamp_release_us = $&clamp_release_us"
+let tlater = tready + 100u
+meas tran v_ready find v(vtia) at=$&tready
+meas tran v_later find v(vtia) at=$&tlater
+let tia_error_pct = 100 * abs(v_ready - v_later) / abs(v_later)
+echo "tia_error_pct = $&tia_error_pct"
+.endc
+.end
