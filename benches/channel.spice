@@ -1,4 +1,4 @@
-channel: one frame on the randles sensor, one on the 100 kohm calibration resistor
+channel: one frame on the 100 kohm calibration resistor, then one on the randles sensor
 .include ../spice/gwalock_afe.spice
 .include gwalock_ctrl.inc
 
@@ -32,7 +32,8 @@ bst vdd istep i = 80n * tanh((v(vdd) - v(istep)) / 50m)
 vs vs 0 sin(0.6 10m 10k {tstart})
 rsrc vs stim 100
 
-* randles sensor until the first frame ends, then the calibration resistor
+* calibration resistor until the first frame ends, then the randles sensor
+* the sensor is switched in at a zero crossing of the stimulus, where its cdl needs no charge
 * 100 ohm of rs and of the resistor is the stimulus source
 vsw sw 0 pwl(0 0 {tswitch} 0 {tswitch+tr} 1)
 ssen stim sa sw 0 swon
@@ -52,12 +53,15 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 + upil dnil upql dnql rstl ready valid ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 vdd vss gwalock_ctrl_cosim
 
-.option method=gear reltol=1e-4
+* xspice cuts trtol to 1; 3 runs 30 % faster, and moved one count by one at tt
+* with the default gmin the comparators' evaluation edges end in 'timestep too small' at some
+* corners; 1e-10 lets every corner run through
+.option reltol=1e-3 klu xtrtol=3 gmin=1e-10
 .control
-save i(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q) v(xafe.intn_q)
+save i(vdd) v(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q) v(xafe.intn_q)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
 + v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(cq8)
-tran 20n 832u 0 50n
+tran 20n 832u 0 250n
 
 * two results, at the frame ends
 meas tran tready when v(ready)=0.6 rise=1
@@ -92,11 +96,11 @@ foreach frame 1 2
     let weight = weight * 2
   end
   if $frame = 1
-    let count_i_sensor = count_i
-    let count_q_sensor = count_q
-  else
     let count_i_cal = count_i
     let count_q_cal = count_q
+  else
+    let count_i_sensor = count_i
+    let count_q_sensor = count_q
   end
 end
 echo "count_i_sensor = $&count_i_sensor" > counts.txt
@@ -110,8 +114,7 @@ echo "cal_count_q = $&count_q_cal"
 
 * supply current over the sensor frame
 let idd = -i(vdd) * 1e6
-let tframe1 = tvalid1 - 400u
-meas tran idd_ua avg idd from=$&tframe1 to=$&tvalid1
+meas tran idd_ua avg idd from=$&tvalid1 to=$&tvalid2
 
 * integrator swing and operating point, after the first frame start
 foreach node intp_i intn_i intp_q intn_q

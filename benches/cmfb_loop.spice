@@ -21,9 +21,14 @@ vlob lob 0 {vdd}
 vz z 0 0
 vzb zb 0 {vdd}
 
-* loop broken at the load gates, which are gate loads only
+* loop broken between the cmfb diode and the load gates, with a series voltage and a shunt current injection
+* the voltage injection alone reads about 20 deg too much margin at ff_hot, because the load gates' current
+* returns through it into the diode
 xm vref vtia lo lob ib vcm cmo pg outp outn vdd vss gwalock_mult
-vx pg cmo dc 0 ac 1
+vmy cmo ny dc 0
+vinj nx ny dc 0 ac 1
+iinj 0 ny dc 0 ac 0
+vmx nx pg dc 0
 xi outp outn z zb z zb z zb zb z vstn vstp intp intn vdd vss gwalock_integ
 
 * comparator inputs
@@ -33,31 +38,61 @@ cl2 intn 0 40f
 .option method=gear reltol=1e-4
 .control
 op
-let dm = 1000 * (v(intp) - v(intn))
-let cm = 1000 * ((v(intp) + v(intn)) / 2 - v(vcm))
-print dm cm
-let int_dm_mv = dm
-let int_cm_mv = cm
+let int_dm_mv = 1000 * (v(intp) - v(intn))
+let int_cm_mv = 1000 * ((v(intp) + v(intn)) / 2 - v(vcm))
 echo "int_dm_mv = $&int_dm_mv"
 echo "int_cm_mv = $&int_cm_mv"
 set centred = 0
 if abs(int_dm_mv) < 20
   set centred = 1
 end
+
+* voltage injection
 ac dec 40 10 100meg
-let t = -v(cmo) / v(pg)
+let tv = -v(ny) / v(nx)
+set tvplot = $curplot
+
+* current injection, then middlebrook's combination of the two
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 10 100meg
+let ti = -i(vmy) / i(vmx)
+let tv = {$tvplot}.tv
+let t = (tv * ti - 1) / (tv + ti + 2)
 let tmag = db(t)
 let tph = 180 / pi * cph(t)
 meas ac dc_gain_db find tmag at=10
-meas ac ugf when tmag=0 fall=1
-meas ac phase_ugf find tph at=ugf
-let ugf_khz = ugf / 1000
-let pm = 180 + phase_ugf
-echo "ugf_khz = $&ugf_khz"
-if $centred = 1
-  echo "pm_deg = $&pm"
+
+* first unity crossing, interpolated on log frequency
+let n = length(tmag)
+let k = 1
+let hit = 0
+while k < n
+  if hit = 0
+    if tmag[k] < 0
+      if tmag[k-1] >= 0
+        let hit = k
+      end
+    end
+  end
+  let k = k + 1
+end
+if hit > 0
+  let m0 = tmag[hit-1]
+  let m1 = tmag[hit]
+  let x = m0 / (m0 - m1)
+  let f0 = real(frequency[hit-1])
+  let f1 = real(frequency[hit])
+  let ugf_khz = f0 * (f1 / f0)^x / 1e3
+  let pm = 180 + tph[hit-1] + x * (tph[hit] - tph[hit-1])
+  echo "ugf_khz = $&ugf_khz"
+  if $centred = 1
+    echo "pm_deg = $&pm"
+  else
+    echo "integrators off centre by more than 20 mV, no margin given"
+  end
 else
-  echo "integrators off centre by more than 20 mV, no margin given"
+  echo "loop gain never crosses unity, no margin given"
 end
 .endc
 .end

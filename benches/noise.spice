@@ -37,31 +37,44 @@ xafe elec vref vclamp istep clk pdl clampl loil loql chopl upil dnil upql dnql r
 
 .option method=gear reltol=1e-4
 .control
-* secant search on the stimulus level for the i path, then check both paths
-let vstim = 0.6
-let vprev = 0.601
-alter vs dc = 0.601
+* the tia output gives the first guess, since the integrators may rail with the stimulus at vref
+* with 210 kohm of sensor, vtia moves 4.76 mV for every mV of stimulus
 op
-let dprev = v(xafe.intp_i) - v(xafe.intn_i)
-foreach step 1 2 3 4 5 6
-  alter vs dc = $&vstim
+let dm = v(xafe.intp_i) - v(xafe.intn_i)
+let guess = 1e6 * (v(vtia) - v(vref)) / 4.76
+set offprev = 0
+set dmprev = "$&dm"
+set offnow = "$&guess"
+
+* secant search on the stimulus offset in uV, held once the i integrator is within 0.5 mV
+* vectors are kept in variables because every op opens a new plot
+foreach k 1 2 3 4 5 6
+  let level = 0.6 + $offnow * 1e-6
+  alter vs dc = $&level
   op
-  let dnow = v(xafe.intp_i) - v(xafe.intn_i)
-  if abs(dnow - dprev) > 1e-9
-    let vnext = vstim - dnow * (vstim - vprev) / (dnow - dprev)
-  else
-    let vnext = vstim
+  let dm = v(xafe.intp_i) - v(xafe.intn_i)
+  let offnext = $offnow
+  if abs(dm) > 0.5e-3
+    if abs($offnow - ($offprev)) > 1e-3
+      let slope = (dm - ($dmprev)) / ($offnow - ($offprev))
+      if abs(slope) > 1e-6
+        let offnext = $offnow - dm / slope
+      end
+    end
   end
-  let vprev = vstim
-  let dprev = dnow
-  let vstim = vnext
+  set offprev = $offnow
+  set dmprev = "$&dm"
+  set offnow = "$&offnext"
 end
-alter vs dc = $&vstim
+
+* operating point of the figure
+let level = 0.6 + $offnow * 1e-6
+alter vs dc = $&level
 op
 let dm_i_mv = 1000 * (v(xafe.intp_i) - v(xafe.intn_i))
 let dm_q_mv = 1000 * (v(xafe.intp_q) - v(xafe.intn_q))
 let cm_i_mv = 1000 * ((v(xafe.intp_i) + v(xafe.intn_i)) / 2)
-let stim_offset_uv = 1e6 * (vstim - 0.6)
+let stim_offset_uv = $offnow
 echo "int_dm_i_mv = $&dm_i_mv"
 echo "int_dm_q_mv = $&dm_q_mv"
 echo "int_cm_i_mv = $&cm_i_mv"
@@ -73,10 +86,9 @@ if abs(dm_i_mv) < 20
   end
 end
 
-noise v(xafe.intp_i, xafe.intn_i) iel dec 20 1k 100k
-setplot noise1
-meas noise in_10k find inoise_spectrum at=10k
-let in_pa = in_10k * 1e12
+* one point at 10 khz; meas refuses a noise plot, so the spectrum is read as a scalar
+noise v(xafe.intp_i, xafe.intn_i) iel lin 1 10k 10k
+let in_pa = 1e12 * inoise_spectrum
 if $centred = 1
   echo "in_pa_rthz = $&in_pa"
 else

@@ -37,14 +37,23 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 
 .option method=gear reltol=1e-4
 .control
-save i(vdd) v(pdl)
+save i(vdd) i(vcl) v(pdin)
 tran 20n 61u 0 50n
 let idd = -i(vdd) * 1e9
-meas tran tpd when v(pdin)=0.6 rise=1
+let iclamp = -i(vcl) * 1e9
 meas tran idd_awake_na avg idd from=20u to=30u
-let from = tpd + 20u
-let to = tpd + 30u
-meas tran idd_na avg idd from=$&from to=$&to
-meas tran idd_max_na max idd from=$&from to=$&to
+
+* window from 20 to 30 us after pd rose, nothing printed if pd is not seen
+let tpd = 0
+meas tran tpd when v(pdin)=0.6 rise=1
+if tpd > 25e-6
+  let from = tpd + 20e-6
+  let to = tpd + 30e-6
+  meas tran idd_na avg idd from=$&from to=$&to
+  meas tran idd_max_na max idd from=$&from to=$&to
+  meas tran clamp_na avg iclamp from=$&from to=$&to
+else
+  echo "pd rise not found, no power-down figures"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-tia loop: loop gain of the tia with the randles sensor, broken between vo and vfb
+tia loop: loop gain of the tia with the randles sensor and with the calibration resistor, broken between vo and vfb
 .include ../spice/gwalock_tia.spice
 .include ../spice/gwalock_mult.spice
 
@@ -24,10 +24,13 @@ rcl0 cl0 clamp 1k
 vcl1 cl1 0 {vdd}
 rcl1 cl1 clamp_b 1k
 
-* randles sensor
-rsol elec sm 10k
+* randles sensor, and the calibration resistor left open until the second pass
+* 100 ohm of rs and of the resistor is the stimulus source
+rsol elec sm 9.9k
 rct sm stim 200k
 cdl sm stim 80p
+rcal elec stim 1e15
+cel elec 0 2p
 
 * tia, with a series voltage and a shunt current injection between vo and vfb
 xtia elec vref vclamp vo vfb ib clamp clamp_b vdda vss gwalock_tia
@@ -54,52 +57,70 @@ op
 let idd = -i(vdda) * 1e6
 echo "idd_ua = $&idd"
 
-* voltage injection; the ota gain is read here with its real load
-* gbw is gain times frequency at 100 kHz, on the single-pole slope
-ac dec 40 0.1 1g
-let tv = -v(ny) / v(nx)
-let ota = v(vo) / (v(vref) - v(elec))
-let otamag = db(ota)
-let fmag = mag(ota) * frequency / 1e6
-meas ac dc_gain_db find otamag at=0.1
-meas ac gbw_mhz find fmag at=100k
+* first pass on the sensor, second on the calibration resistor
+foreach case 1 2
+  if $case = 2
+    alter rsol = 1e15
+    alter rcal = 99.9k
+  end
 
-* current injection
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 0.1 1g
-let ti = -i(vmy) / i(vmx)
-let tv = ac1.tv
-* middlebrook's combination of the two injections
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tmag = db(t)
-let tph = 180 / pi * cph(t)
-* first unity crossing, interpolated on log frequency
-let n = length(tmag)
-let k = 1
-let hit = 0
-while k < n
-  if hit = 0
-    if tmag[k] < 0
-      if tmag[k-1] >= 0
-        let hit = k
+  * voltage injection; the ota gain is read here with its real load
+  * gbw is gain times frequency at 100 khz, on the single-pole slope
+  alter vinj acmag=1
+  alter iinj acmag=0
+  ac dec 40 0.1 1g
+  let tv = -v(ny) / v(nx)
+  if $case = 1
+    let ota = v(vo) / (v(vref) - v(elec))
+    let otamag = db(ota)
+    let fmag = mag(ota) * frequency / 1e6
+    meas ac dc_gain_db find otamag at=0.1
+    meas ac gbw_mhz find fmag at=100k
+  end
+  set tvplot = $curplot
+
+  * current injection, then middlebrook's combination of the two
+  alter vinj acmag=0
+  alter iinj acmag=1
+  ac dec 40 0.1 1g
+  let ti = -i(vmy) / i(vmx)
+  let tv = {$tvplot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tmag = db(t)
+  let tph = 180 / pi * cph(t)
+
+  * first unity crossing, interpolated on log frequency
+  let n = length(tmag)
+  let k = 1
+  let hit = 0
+  while k < n
+    if hit = 0
+      if tmag[k] < 0
+        if tmag[k-1] >= 0
+          let hit = k
+        end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
-end
-if hit > 0
-  let m0 = tmag[hit-1]
-  let m1 = tmag[hit]
-  let x = m0 / (m0 - m1)
-  let f0 = real(frequency[hit-1])
-  let f1 = real(frequency[hit])
-  let ugf_mhz = f0 * (f1 / f0)^x / 1e6
-  let pm_deg = 180 + tph[hit-1] + x * (tph[hit] - tph[hit-1])
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
-else
-  echo "loop gain never crosses unity, no margin given"
+  if hit > 0
+    let m0 = tmag[hit-1]
+    let m1 = tmag[hit]
+    let x = m0 / (m0 - m1)
+    let f0 = real(frequency[hit-1])
+    let f1 = real(frequency[hit])
+    let ugf = f0 * (f1 / f0)^x / 1e6
+    let pm = 180 + tph[hit-1] + x * (tph[hit] - tph[hit-1])
+    if $case = 1
+      echo "ugf_mhz = $&ugf"
+      echo "pm_deg = $&pm"
+    else
+      echo "ugf_cal_mhz = $&ugf"
+      echo "pm_cal_deg = $&pm"
+    end
+  else
+    echo "loop gain of pass $case never crosses unity, no margin given"
+  end
 end
 .endc
 .end

@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan was read against the specification before design work started, and read again once
+the first blocks were built. Each finding below has a failing case, a severity, the fix taken
+(or the reason for none) and the test or run that covers it. Where the covering test does not
+exist yet, the row says so and signoff/pending carries it.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the Randles sensor the TIA's feedback factor falls from 0.17 to 0.01 between 12 and
+       209 kHz, and a single-pole OTA with no feedback capacitor is left with about 34 deg of margin.
+     - blocks tia_phase_margin
+     - 1 pF cap_cmim across Rf (spice/gwalock_tia.spice)
+     - benches/tia_loop.spice, row tia_phase_margin at every corner
+   * - DR-2
+     - ref_q lags ref_i, so two identical paths read the conjugate admittance, which a resistor
+       calibration cannot see.
+     - blocks phase_error
+     - lo_i = NOT ref_i XOR chop and lo_q = ref_q XOR chop, made in rtl/gwalock_ctrl.sv
+     - tests/test_calibration.py (a capacitor alone counts positive on Q, a resistor alone on I);
+       tests/ctrl_tb.sv checks both lo equations every clock; row phase_error
+   * - DR-3
+     - The step decided at a frame's last falling edge lands after the reset, which leaves up to
+       1.2 counts of residue.
+     - blocks function
+     - the last decision is counted in the closing frame and its step suppressed
+     - tests/ctrl_tb.sv (every count equals the steps moved plus the last decision, and no step
+       at the frame end); channel bench
+   * - DR-4
+     - The calibration's imaginary residue rotates the single complex factor, 0.55 to 0.76 % on
+       the real part that no budget line carried.
+     - degrades margin
+     - budget line added (worst-case sum 4.6 %)
+     - channel bench, rows function and real_error at every corner
+   * - DR-5
+     - With the choppers static the integrators have no DC path, so .noise and the common-mode
+       loop gain would be taken with a side in triode.
+     - blocks noise and cmfb_phase_margin
+     - cmfb_loop closes the reset switch; noise searches the stimulus DC level
+     - noise and cmfb_loop benches print the integrators' operating point and give no figure
+       beyond 20 mV
+   * - DR-6
+     - On the Q path with the calibration resistor, a step pending at a ref_q edge doubles the
+       integrator swing.
+     - degrades margin at ff_hot
+     - a step pending at the path's own reference edge is dropped, neither moved nor counted
+     - tests/ctrl_tb.sv (drop rule, 42 drops in its run); channel bench prints the largest swing
+       of each integrator node
+   * - DR-7
+     - With vcm_int at 0.55 V the multiplier's NMOS pair cannot keep its tails and drains in
+       saturation at both ss_cold and ff_hot.
+     - blocks function at the corners
+     - vcm_int 0.72 V (0.6 of vdd), PMOS switches on the integrator nodes
+     - channel bench at ss_cold and ff_hot; headroom table in doc/notes.md (operating points of
+       the core at its own bench so far; the channel's devices are listed in signoff/pending)
+   * - DR-8
+     - The istep diode keeps sinking 80 nA in power-down, four times the limit.
+     - blocks powerdown_current
+     - a pd switch in series with the istep diode (spice/gwalock_bias.spice)
+     - powerdown bench, istep drawn from vdd, row powerdown_current
+   * - DR-9
+     - At 5 MHz GBW the calibration resistor and the sensor read 1.4 % and 0.49 deg apart.
+     - degrades margin
+     - GBW at least 8 MHz at tt and 5 MHz at ss_cold
+     - tia_loop prints gbw_mhz; row phase_error
+   * - DR-10
+     - At the cap bcs corner a step is wider than the comparator window, so low inputs chatter.
+     - cosmetic
+     - window 1.15 steps nominal; up and down steps share their current sources
+     - channel bench at ff_hot; iq_gain prints the up and down steps
+   * - DR-11
+     - If all of R_m were rhigh, the pair's 2/gm would lower every count by about 14 %.
+     - cosmetic
+     - degeneration sized with the pair's 2/gm (doc/notes.md)
+     - channel bench prints full_scale_count
+   * - DR-12
+     - CI runs the channel bench seven times; at ten minutes a run it has no margin.
+     - degrades the CI budget
+     - channel bench under 6 minutes on one thread
+     - .ci/run prints ci_seconds
+   * - DR-13
+     - A locked figure that is never printed fails its row; the flow's figures were named
+       loosely.
+     - cosmetic
+     - setup_slack_ns, hold_slack_ns and route_violations
+     - not built yet: the flow script (pending row flow)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - A single-stage folded cascode leaves about 11 kOhm of 1/gm at the electrode, which reads
+       the sensor 10 % high after calibration.
+     - blocks real_error
+     - Miller-compensated common-source output stage (spice/gwalock_ota.spice)
+     - channel bench; tia_loop prints the OTA's dc_gain_db and gbw_mhz with Rf and the sensor
+   * - DR-15
+     - A 4 mV offset at elec piles two steps of charge onto the integrator during calibration and
+       pushes its nodes out of saturation.
+     - blocks real_error at the corners
+     - 3-sigma offset referred to elec, multiplier included, at most 1.5 mV
+     - not built yet: the forced-offset channel runs (pending row offset-runs)
+   * - DR-16
+     - Sleeping channels clamp their driven sensors to the shared vref and move it.
+     - blocks phase_error in an array
+     - own clamp port vclamp; vref drives gates only
+     - powerdown bench prints the clamp current
+   * - DR-17
+     - startup.bias_us passes when the beta multiplier never starts, since leakage reaches 90 %
+       of itself at once.
+     - hides a dead chip
+     - the figure is taken against the current of an ordinary pd release at the same corner
+     - startup bench, row bias_startup
+   * - DR-18
+     - At a frame's end the I path's reference edge and the frame end coincide; dropping the
+       last decision leaves 1.1 counts of residue.
+     - degrades real_error margin
+     - the frame-end rule takes priority over the drop rule
+     - tests/ctrl_tb.sv forces a lower I decision at the last edge of a frame and checks that it
+       is counted and not stepped
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - iq_gain takes each path's slope with a static lo, so the multiplier's offset current
+       enters the gain.
+     - stretch row measures offset
+     - slope from two inputs of opposite sign
+     - not built yet (pending row iq-gain-offset)
+   * - FC-2
+     - The integrator holds its charge for only 65 us at tt.
+     - up to 1.6 % of real-part margin at ff_hot
+     - a time constant of at least 130 us at every corner
+     - not built yet (pending row integrator-leak)
+   * - FC-3
+     - The TIA loop with the calibration resistor has 62 deg at ss_cold and ff_hot, and no bench
+       printed it.
+     - unwatched margin
+     - tia_loop prints pm_cal_deg
+     - tia_loop bench
+   * - FC-4
+     - wakeup.tia_error_pct was taken against vtia's DC level, so a slow settling passed.
+     - hides slow settling
+     - taken against the swing amplitude
+     - wakeup bench, row wakeup_settled
+   * - FC-5
+     - pending keys with a space end at the space, so two rows shared a key.
+     - an open item can hide another
+     - one word a key
+     - signoff/pending
+   * - FC-6
+     - The noise bench read its figure with a measure that ngspice 45 refuses.
+     - blocks the noise row
+     - the 10 kHz point run alone, inoise_spectrum read as a scalar
+     - noise bench, row noise
