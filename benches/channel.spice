@@ -54,9 +54,7 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 vdd vss gwalock_ctrl_cosim
 
 * xspice cuts trtol to 1; 3 runs 30 % faster, and moved one count by one at tt
-* with the default gmin the comparators' evaluation edges end in 'timestep too small' at some
-* corners; 1e-10 lets every corner run through
-.option reltol=1e-3 klu xtrtol=3 gmin=1e-10
+.option reltol=1e-3 klu xtrtol=3
 .control
 save i(vdd) v(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q) v(xafe.intn_q)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)

@@ -1,4 +1,6 @@
 comparator trip points against the bias block's thresholds
+.include ../spice/gwalock_bias.spice
+.include ../spice/gwalock_cmp.spice
 .option method=gear reltol=1e-4
 
 * supplies, the hi comparator on its own source for its current
@@ -53,14 +55,13 @@ xil1 qlon qlo 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xil2 qlon qlo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .control
-save v(qhi) v(qlo) v(intp) v(intn) v(vddc) i(vddc)
+save v(qhi) v(qlo) v(intp) v(intn) v(vthp) v(vthn) v(vddc) i(vddc)
 tran 5n 340u
 let vd = (v(intp) - v(intn))*1e3
 let half = 0.5*v(vddc)[0]
 
 * q is read one clock after its decision: trip is the mean of the first deciding edge and the one before
-let trip_hi_mv = 1000
-let trip_lo_mv = -1000
+* the decision must be latched before clk falls, 1.25 us after the deciding edge
 let tq = 0
 meas tran tq when v(qhi)=$&half rise=1 from=25u to=172u
 if tq > 0
@@ -69,6 +70,11 @@ if tq > 0
   meas tran da find vd at=$&tk
   meas tran db find vd at=$&tp
   let trip_hi_mv = 0.5*(da + db)
+  let latch_hi_ns = (tq - tk)*1e9
+  echo "trip_hi_mv = $&trip_hi_mv"
+  echo "latch_hi_ns = $&latch_hi_ns"
+else
+  echo "the upper comparator never decided"
 end
 let tq = 0
 meas tran tq when v(qlo)=$&half rise=1 from=188u to=338u
@@ -78,11 +84,21 @@ if tq > 0
   meas tran da find vd at=$&tk
   meas tran db find vd at=$&tp
   let trip_lo_mv = 0.5*(da + db)
+  let latch_lo_ns = (tq - tk)*1e9
+  echo "trip_lo_mv = $&trip_lo_mv"
+  echo "latch_lo_ns = $&latch_lo_ns"
+else
+  echo "the lower comparator never decided"
 end
+
+* threshold as the bias block delivers it
+meas tran vth_p avg v(vthp) from=20u to=335u
+meas tran vth_n avg v(vthn) from=20u to=335u
+let threshold_mv = (vth_p - vth_n)*1e3
+echo "threshold_mv = $&threshold_mv"
+
 meas tran iddc avg i(vddc) from=20u to=335u
 let iavg_ua = -iddc*1e6
-echo "trip_hi_mv = $&trip_hi_mv"
-echo "trip_lo_mv = $&trip_lo_mv"
 echo "iavg_ua = $&iavg_ua"
 .endc
 .end

@@ -14,7 +14,9 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(pd vss) %vd(ref_i vss) %vd(ref_q vss)
 actl [dclk drst_n dpd dref_i dref_q dhi_i dlo_i dhi_q dlo_q]
 + [dpdl dclampl dloil dloql dchopl dupil ddnil dupql ddnql drstl dready dvalid
 + dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dcq8 dcq7 dcq6 dcq5 dcq4 dcq3 dcq2 dcq1 dcq0] ctrl_vvp
-.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gwalock_ctrl.vvp"]
+* outputs 10 ns after the clock, about a register and buffer at the slow corner
+* with the 1 ns default the channel run at tt stopped at a clock edge with 'timestep too small'
+.model ctrl_vvp d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/rtl/gwalock_ctrl.vvp"]
 
 * outputs at the corner's supply
 aout [dpdl dclampl dloil dloql dchopl dupil ddnil dupql ddnql drstl dready dvalid

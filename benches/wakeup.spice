@@ -2,9 +2,10 @@ wakeup: pd release with the calibration resistor driven
 .include ../spice/gwalock_afe.spice
 .include gwalock_ctrl.inc
 
-.param tr=5n tclk=2.5u tref=100u tstart=26.25u tup=30u
+.param tr=5n tclk=2.5u tref=100u tstart=26.25u tup=30.05u
 
 * supply and logic inputs: down until tup
+* pd falls just after a rising clk edge, the slowest case for ready and clear of a race with that edge
 vdd vdd 0 {vdd}
 vss vss 0 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tclk/2-tr} {tclk})
@@ -37,23 +38,52 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 
 .option method=gear reltol=1e-4
 .control
-save v(pdin) v(pd) v(ready) v(vtia) v(pdl) v(clampl)
+save v(vdd) v(pd) v(ready) v(vtia) v(pdl) v(clampl)
 tran 20n 160u 0 50n
-let half = v(vdd)[0] / 2
-meas tran tdown when v(pd)=half fall=1
-meas tran tready when v(ready)=half rise=1
-meas tran tbias when v(pdl)=half fall=1
-meas tran tclamp when v(clampl)=half fall=1
-let ready_us = (tready - tdown) * 1e6
-let bias_release_us = (tbias - tdown) * 1e6
-let clamp_release_us = (tclamp - tdown) * 1e6
-echo "ready_us = $&ready_us"
-echo "bias_release_us = $&bias_release_us"
-echo "clamp_release_us = $&clamp_release_us"
+let half = v(vdd)[0]/2
+
+* edges of the wake-up sequence, each checked before use
+let tdown = 0
+let tready = 0
+let tbias = 0
+let tclamp = 0
+meas tran tdown when v(pd)=$&half fall=1
+meas tran tready when v(ready)=$&half rise=1
+meas tran tbias when v(pdl)=$&half fall=1
+meas tran tclamp when v(clampl)=$&half fall=1
+if tdown > 0
+  if tready > tdown
+    let ready_us = (tready - tdown)*1e6
+    echo "ready_us = $&ready_us"
+  else
+    echo "ready never rose after the pd release"
+  end
+  if tbias > tdown
+    let bias_release_us = (tbias - tdown)*1e6
+    echo "bias_release_us = $&bias_release_us"
+  end
+  if tclamp > tdown
+    let clamp_release_us = (tclamp - tdown)*1e6
+    echo "clamp_release_us = $&clamp_release_us"
+  end
+else
+  echo "pd never fell"
+end
+
+* settling: vtia at ready against one stimulus period later, over the swing amplitude in that period
 let tlater = tready + 100u
-meas tran v_ready find v(vtia) at=$&tready
-meas tran v_later find v(vtia) at=$&tlater
-let tia_error_pct = 100 * abs(v_ready - v_later) / abs(v_later)
-echo "tia_error_pct = $&tia_error_pct"
+if tready > tdown & tdown > 0 & tlater < 159u
+  meas tran v_ready find v(vtia) at=$&tready
+  meas tran v_later find v(vtia) at=$&tlater
+  meas tran v_max max v(vtia) from=$&tready to=$&tlater
+  meas tran v_min min v(vtia) from=$&tready to=$&tlater
+  let amplitude = (v_max - v_min)/2
+  let tia_error_pct = 100*abs(v_ready - v_later)/amplitude
+  let amplitude_mv = amplitude*1e3
+  echo "amplitude_mv = $&amplitude_mv"
+  echo "tia_error_pct = $&tia_error_pct"
+else
+  echo "no settling figure: ready missing or too late for a full period"
+end
 .endc
 .end

@@ -13,9 +13,10 @@ xkd intn chop_b inp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xcp intp vss cap_cmim w=44.7e-6 l=44.7e-6
 xcn intn vss cap_cmim w=44.7e-6 l=44.7e-6
 
-* differential reset, small for little charge injection
-xrn intp rst intn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrp intp rst_b intn vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* differential reset; at ss_cold the nodes sit near 0.56 V, where a 0.5u/1u pair needs 120 ns
+* to settle, so it is sized to clear 150 mV to under 1 mV within the 86 ns one-shot
+xrn intp rst intn vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrp intp rst_b intn vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * step sources, copies of the bias block's 80 nA diodes
 xsn nsn vstn vss vss sg13_lv_nmos w=2u l=8u ng=1

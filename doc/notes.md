@@ -14,13 +14,85 @@ benches/iq_gain.spice at tt shows the differential integrator voltage after one 
 ## Step size
 benches/iq_gain.spice at tt: an up step moves the differential by -143.4 mV and a down step by +139.0 mV, against 133 mV planned. The 30 fF of wire and comparator load and the step source's output resistance account for part of it. The up and down steps use the same current sources, so the calibration absorbs the common part.
 
-## Multiplier headroom (DR-7)
-Operating points of the first cut, core alone with bench bias (benches/cmfb_loop.spice, reset closed, zero input):
+## Multiplier headroom
+benches/headroom.spice takes the operating point of the whole analog top with the clamp released, lo = 0 (xqa and xqb conduct) and chop = 0 (xka and xkb conduct). Three inputs are taken: zero, and an electrode current of 100 nA of either sign, which puts vtia at the corner's full-scale swing above or below vref. With the switches static the integrators have no DC path, so each case is centred within 2 mV by a bisection. At zero input it moves the stimulus level, as the noise bench does. With an input it moves a bench current source between the I integrator nodes (ibal), which stands in for the average step current. The margin is vds minus vdsat (vdss of the PSP model), or vds minus 4 kT/q for a device below threshold.
 
-| Corner | vcm | Output common mode | Offset from vcm |
-|---|---|---|---|
-| tt | 0.720 V | 0.697 V | -22.6 mV |
-| ss_cold | 0.648 V | 0.606 V | -42.1 mV |
-| ff_hot | 0.792 V | 0.781 V | -10.8 mV |
+The table below is from the schematic, made with `signoff sim signoff/gwalock.toml headroom --corner ss_cold` and `--corner ff_hot`. The run at tt was also made.
 
-The drain-source margins of the pair, quad and tails at ss_cold and ff_hot have not been tabulated yet.
+| Corner | 4 kT/q | vcm | Integrator common mode | vtia offset at full scale | Product current at full scale |
+|---|---|---|---|---|---|
+| tt | 102.8 mV | 719.7 mV | 697.2 mV | +99.9 / -100.0 mV | 77.0 / 76.6 nA |
+| ss_cold | 94.2 mV | 647.8 mV | 605.2 mV | +132.2 / -132.2 mV | 79.3 / 78.6 nA |
+| ff_hot | 118.3 mV | 791.6 mV | 779.2 mV | +67.6 / -67.6 mV | 70.6 / 70.3 nA |
+
+Each device is shown at the input that leaves it the least margin, marked (+) for vtia above vref, (-) below and (0) at zero input. Voltages are in mV, and ref is vdsat or, where marked, 4 kT/q.
+
+| Device | Role | ss_cold vds | ss_cold ref | ss_cold margin | ff_hot vds | ff_hot ref | ff_hot margin | Mark |
+|---|---|---|---|---|---|---|---|---|
+| xma | pair | 298 (+) | 94 (4 kT/q) | 203 | 393 (+) | 135 | 258 |  |
+| xmb | pair | 200 (+) | 111 | 89 | 350 (+) | 142 | 207 | ss_cold under 4 kT/q |
+| xta | tail | 276 (-) | 114 | 162 | 366 (-) | 153 | 213 |  |
+| xtb | tail | 193 (-) | 114 | 78 | 327 (-) | 153 | 174 | ss_cold under 4 kT/q |
+| xqa | quad, on | 7 (+) | 124 | -117 | 3 (+) | 247 | -244 | negative at both |
+| xqb | quad, on | 4 (+) | 119 | -115 | 3 (-) | 246 | -243 | negative at both |
+| xqc | quad, off | 5 (+) | 94 (4 kT/q) | -89 | 1 (+) | 118 (4 kT/q) | -117 | negative at both |
+| xqd | quad, off | 6 (-) | 94 (4 kT/q) | -89 | 1 (-) | 118 (4 kT/q) | -118 | negative at both |
+| xla | load | 467 (-) | 144 | 324 | 539 (-) | 198 | 341 |  |
+| xlb | load | 474 (+) | 146 | 328 | 540 (+) | 199 | 341 |  |
+| xtc1 | CMFB tail | 366 | 111 | 255 | 613 | 160 | 453 |  |
+| xtc2 | CMFB tail | 367 | 111 | 256 | 614 | 160 | 454 |  |
+| xc1 | CMFB pair, output side | 710 (-) | 94 (4 kT/q) | 616 | 705 (-) | 118 (4 kT/q) | 586 |  |
+| xc3 | CMFB pair, output side | 712 (+) | 94 (4 kT/q) | 618 | 705 (+) | 118 (4 kT/q) | 587 |  |
+| xc2 | CMFB pair, vcm side | 198 (+) | 94 (4 kT/q) | 104 | 262 (-) | 118 (4 kT/q) | 144 |  |
+| xc4 | CMFB pair, vcm side | 196 (+) | 94 (4 kT/q) | 102 | 261 (+) | 118 (4 kT/q) | 143 |  |
+| xpd | CMFB diode | 512 | 142 | 370 | 442 | 205 | 238 |  |
+| xpb | bias diode | 499 | 137 | 362 | 417 | 184 | 232 |  |
+| xpm | bias mirror | 791 | 137 | 654 | 1108 | 184 | 924 |  |
+| xnb | bias diode | 289 | 114 | 174 | 212 | 153 | 59 | ff_hot under 4 kT/q |
+| xka | output chopper, on | 4 (-) | 150 | -147 | 1 (-) | 354 | -353 | negative at both |
+| xkb | output chopper, on | 0 (0) | 146 | -146 | 0 (0) | 353 | -353 | negative at both |
+| xkc | output chopper, off | 0 (0) | 94 (4 kT/q) | -94 | 0 (0) | 118 (4 kT/q) | -118 | negative at both |
+| xkd | output chopper, off | 0 (0) | 94 (4 kT/q) | -94 | 0 (0) | 118 (4 kT/q) | -118 | negative at both |
+
+Every device marked negative is a switch. The on devices of the quad and the output chopper sit in triode by design with at most 7 mV across them, and the off devices carry no current. Note that the quad's on devices have only 46 to 67 mV of overdrive at ss_cold, so they are far from acting as a cascode for the pair.
+
+Three devices fall under 4 kT/q of margin:
+- xmb at ss_cold with vtia 132 mV above vref has 200 mV across it against 111 mV of vdsat, 89 mV of margin. Its vds is still 8.5 kT/q, so the drains keep the planned 4 kT/q above the sources.
+- xtb at ss_cold with vtia 132 mV below vref has 193 mV across it against 114 mV of vdsat, 78 mV of margin. Its vds is 8.2 kT/q, above the planned 4.5 kT/q.
+- xnb at ff_hot has 59 mV of margin, but it is diode connected and can't leave saturation.
+
+At tt no device apart from the switches is under 4 kT/q. At ff_hot, where vtia reaches 0.668 V, the pair keeps at least 350 mV between drain and source, so the case that set vcm_int at 0.6 vdd holds. The tightest devices are xmb and its tail xtb at ss_cold, where the integrator common mode sits 43 mV below vcm.
+
+## Channel bench read its frames in reverse
+The first channel run at tt gave count_i 76 and count_q 0 for the "sensor" and 38 and 35 for the "calibration resistor". The bench's switch models are closed when their control is low (swoff) and open when it is high (swon), so the calibration resistor is connected first and the sensor second, while the bench labelled them the other way round. Fix: the first frame is read as the calibration frame and the second as the sensor's, and the supply current is averaged over the second frame. The sensor is switched in at a zero crossing of the stimulus, where its double layer needs no charge.
+
+## Full-scale count below the plan
+signoff sim channel at tt reads 76 counts for the calibration resistor and 38 and 35 for the sensor, against 92, 46 and 42 in the plan, and 66, 32 and 32 at ff_hot. All three fall by the same factor, so the single complex calibration removes it: the real-part error is 0.41 % at tt. Two causes add up. The step is about 7 % larger than planned (iq_gain: -143 and +139 mV against 133 mV), and with a rectified input the integrator sits near its upper threshold, where the 65 us leak of the uncascoded loads returns charge continuously. The leak is listed in signoff/pending (integrator-leak).
+
+## Integrator swing beyond the plan
+The same run shows the integrator nodes between 0.54 and 0.83 V at tt (0.62 to 0.92 V at ff_hot), about +/-130 mV around their mean against +/-100 mV planned. A decision taken at a falling edge moves charge only during the next full clock, so at full scale the differential reaches the threshold plus nearly two clocks of signal before a step lands. It is listed in signoff/pending (integrator-swing) with the headroom table.
+
+## Transient runs stopped with 'timestep too small'
+The whole channel stopped with 'timestep too small' and no node named, at a rising clock edge (272.5 us at tt, 542.5 us at ss_cold) or 10 to 20 ns after a falling one, where the comparators decide and their outputs reach the logic. Raising gmin, adding shunt resistors or capacitors on every node, relaxing the tolerances, the other integration method, the other solver or more iterations a time point each moved the failure to another edge rather than removing it. With the comparator outputs disconnected from the logic, a run at ss_cold went through the first 300 us that were simulated. With the d_cosim output delay raised from its 1 ns default to 10 ns, and ngspice's own tolerances otherwise, the run at tt goes through (benches/channel.spice, signoff sim at tt). The slow and fast corners and two of the four mismatch samples still stop, and are listed in signoff/pending with the time of each failure.
+
+## XSPICE slows the channel bench
+With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brings it to about 4.5 minutes and moved one count by one. xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
+
+## Bias hold capacitors lost
+xcp and xcn each named both a transistor and a threshold hold capacitor in the bias, so one of each was dropped. Fix: the capacitors are xhp and xhn.
+
+## References settled too slowly after a pd release
+vcm and the thresholds settled with a 10 us time constant (13 us at ss_cold), from the 8 Mohm reference string against the 1.5 pF holds. Fix: a 0.85 Mohm string; benches/startup.spice gives 3.1 us at tt and 4.45 us at ss_cold. It costs 1.3 uA, so the bias draws 2.1 uA at tt. The comparators now trip at +/-73.7 mV at tt instead of 76.8 mV, since the lines recover between decisions while the integrator nodes do not.
+
+## Start-up figure read from leakage
+The first startup bench printed -1.43 us at tt, because the current passed 90 % before the supply did, and printed 1e6 us rather than nothing when the bias never started. Fix: the figure is clipped at zero and omitted when the current never reaches 90 % of the value after an ordinary pd release. With the start-up devices removed the beta multiplier still starts from its own leakage (8.95 us to settle at ss_cold instead of 1.44 us); with its core held dead the bench prints no figure.
+
+## Reset too slow at ss_cold
+benches/drv_pulse.spice at ss_cold: the 86 ns one-shot left 69 mV of a 149 mV integrator differential, because the 0.5u/1u reset switch is about 80 kOhm at the 0.56 V common mode there. Fix: 3u/8u, which leaves 0.31 mV.
+
+## Bench faults found while measuring
+- The noise bench's secant search never moved, because vectors made with let belong to the plot of the last op. The search state is now kept in control variables.
+- The noise bench read its figure from a noise plot with meas, which ngspice 45 refuses, and setplot noise1 named the wrong plot after several runs. The 10 kHz point is run alone and inoise_spectrum read as a scalar.
+- cmfb_loop injected a voltage only, and read 92 deg, because the load gates' current returns through the source into the CMFB diode. Middlebrook's two injections give 73.5 deg at tt.
+- tia_loop had no electrode load. With the 2 pF that the other benches carry, pm_cal_deg at ff_hot reads 66 deg, against 62 deg without it (FC-3).
+- The wakeup and powerdown benches saved neither vdd nor pdin, so every measure that used them failed. The wakeup bench also released pd exactly on a clock edge, a race that gave the fastest case; pd now falls 50 ns after an edge.
