@@ -61,15 +61,22 @@ save i(vdd) v(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q
 + v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(cq8)
 tran 20n 832u 0 250n
 
-* two results, at the frame ends
-meas tran tready when v(ready)=0.6 rise=1
-meas tran tvalid1 when v(valid)=0.6 rise=1
-meas tran tvalid2 when v(valid)=0.6 rise=2
+* two results, at the frame ends; a missing edge leaves its time at zero
+let half = v(vdd)[0] / 2
+let tready = 0
+let tvalid1 = 0
+let tvalid2 = 0
+meas tran tready when v(ready)=$&half rise=1
+meas tran tvalid1 when v(valid)=$&half rise=1
+meas tran tvalid2 when v(valid)=$&half rise=2
+if tvalid2 le tvalid1
+  echo "the second frame never ended, no counts given"
+  quit 1
+end
 let frame_us = (tvalid2 - tvalid1) * 1e6
 echo "frame_us = $&frame_us"
 
 * counts, two's complement
-let half = v(vdd)[0] / 2
 foreach frame 1 2
   if $frame = 1
     let tread = tvalid1 + 20u

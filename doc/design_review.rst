@@ -63,8 +63,8 @@ Review of the plan
        saturation at both ss_cold and ff_hot.
      - blocks function at the corners
      - vcm_int 0.72 V (0.6 of vdd), PMOS switches on the integrator nodes
-     - channel bench at ss_cold and ff_hot; headroom table in doc/notes.md (operating points of
-       the core at its own bench so far; the channel's devices are listed in signoff/pending)
+     - benches/headroom.spice, whose table at ss_cold and ff_hot is in doc/notes.md; channel bench
+       at ss_cold and ff_hot
    * - DR-8
      - The istep diode keeps sinking 80 nA in power-down, four times the limit.
      - blocks powerdown_current
