@@ -73,7 +73,15 @@ signoff sim channel at tt reads 76 counts for the calibration resistor and 38 an
 The same run shows the integrator nodes between 0.54 and 0.83 V at tt (0.62 to 0.92 V at ff_hot), about +/-130 mV around their mean against +/-100 mV planned. A decision taken at a falling edge moves charge only during the next full clock, so at full scale the differential reaches the threshold plus nearly two clocks of signal before a step lands. It is listed in signoff/pending (integrator-swing) with the headroom table.
 
 ## Transient runs stopped with 'timestep too small'
-The whole channel stopped with 'timestep too small' and no node named, at a rising clock edge (272.5 us at tt, 542.5 us at ss_cold) or 10 to 20 ns after a falling one, where the comparators decide and their outputs reach the logic. Raising gmin, adding shunt resistors or capacitors on every node, relaxing the tolerances, the other integration method, the other solver or more iterations a time point each moved the failure to another edge rather than removing it. With the comparator outputs disconnected from the logic, a run at ss_cold went through the first 300 us that were simulated. With the d_cosim output delay raised from its 1 ns default to 10 ns, and ngspice's own tolerances otherwise, the run at tt goes through (benches/channel.spice, signoff sim at tt). The slow and fast corners and two of the four mismatch samples still stop, and are listed in signoff/pending with the time of each failure.
+The whole channel stops with 'timestep too small' at some clock edges: at a rising edge (272.5 us at tt before the change below, 542.5 us at ss_cold, 505.0 us at ff_hot) or 10 to 17 ns after a falling one, while the four comparators regenerate. The failures were traced as follows, each on a copy of the channel deck at ss_cold:
+- Raising gmin, shunt resistors or capacitors on every node, relaxed tolerances, the gear method, the other solver, more iterations a time point, a smaller maximum step and other d_cosim settings each moved the failure to another edge rather than removing it.
+- With the control logic replaced by piecewise-linear sources that replay its outputs from a run at tt, so that no XSPICE device is left, the run still stops at a comparator decision (228.8 us), so d_cosim and the bridges are not the cause.
+- In that open-loop copy, the run goes through all 832 us in 92 s once the four comparators are removed, and still stops with the SR latch removed, with the latch and the output inverters removed, with 1 to 2 fF on the comparator's internal nodes, or with the tails shortened to 1u/0.5u. Ideal resistors in place of rhigh and rppd change nothing.
+- In the open-loop copy at ss_cold the run also went through with the threshold pair removed, and with the threshold pair moved onto the input pair's tail (one 0.6u/8u tail). The same shared-tail comparator in the closed-loop channel still stopped at ss_cold (58.8 us) and in mismatch sample 4 (86.3 us), so the shared tail is not a fix, and removing the threshold pair would remove the thresholds themselves.
+- The node that ngspice names in the open-loop copy (clk) does not look like the cause: 20 fF added at clk left the failure at the same time, and with vntol loosened to 1e-5 the named node became vref.
+So the cause lies in the StrongARM stage itself, at the start and end of its evaluation. It is listed in signoff/pending (comparator-convergence) with the runs that stop.
+
+The d_cosim output delay was raised from its 1 ns default to 10 ns, about a register and buffer at the slow corner. With that delay and ngspice's own tolerances (reltol 1e-3, trap, KLU) the channel at tt runs through, and a rerun of the same deck gives the same counts, so the result in CI is repeatable.
 
 ## XSPICE slows the channel bench
 With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brings it to about 4.5 minutes and moved one count by one. xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
