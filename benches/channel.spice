@@ -33,7 +33,7 @@ vs vs 0 sin(0.6 10m 10k {tstart})
 rsrc vs stim 100
 
 * calibration resistor until the first frame ends, then the randles sensor
-* the sensor is switched in at a zero crossing of the stimulus, where its cdl needs no charge
+* the sensor is switched in at a zero crossing of the stimulus, where its cdl is within 0.5 mV of its settled voltage
 * 100 ohm of rs and of the resistor is the stimulus source
 vsw sw 0 pwl(0 0 {tswitch} 0 {tswitch+tr} 1)
 ssen stim sa sw 0 swon
