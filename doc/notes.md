@@ -104,3 +104,6 @@ benches/drv_pulse.spice at ss_cold: the 86 ns one-shot left 69 mV of a 149 mV in
 - cmfb_loop injected a voltage only, and read 92 deg, because the load gates' current returns through the source into the CMFB diode. Middlebrook's two injections give 73.5 deg at tt.
 - tia_loop had no electrode load. With the 2 pF that the other benches carry, pm_cal_deg at ff_hot reads 66 deg, against 62 deg without it (FC-3).
 - The wakeup and powerdown benches saved neither vdd nor pdin, so every measure that used them failed. The wakeup bench also released pd exactly on a clock edge, a race that gave the fastest case; pd now falls 50 ns after an edge.
+
+## Power-down current over the limit at ff_hot
+The powerdown bench (signoff run, schematic) reads 67.6 nA at ff_hot against 20 nA. Splitting the supplies in a copy of the analog top gave comparators 25 nA (the SR latch's series PMOS with their minimum-length NMOS off, and the precharge devices), drivers 22 nA (mostly the clamp driver's PMOS and the step drivers' PMOS), core 17 nA (in each integrator both idle pull-ups are closed in power-down, so the step sink has 1.32 V across it), TIA 2.5 nA and bias 1.2 nA. Not fixed yet: the next steps are to open one idle pull-up of each step sink in power-down, and stack or lengthen the off devices of the drivers and latches. It is listed in signoff/pending.
