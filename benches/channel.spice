@@ -10,6 +10,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tclk/2-tr} {tclk})
 rck ck clk 1k
+
+* solver aid, no load on the circuit: a breakpoint 1.5 ns before every rising clock edge,
+* where the run below pauses and resumes
+vbk bk 0 pulse(0 1u {tclk-2n} 0.5n 0.5n 0 {tclk})
+rbk bk 0 1meg
+
 vrn rn 0 pwl(0 0 1u 0 {1u+tr} {vdd})
 rrn rn rst_n 1k
 vpd pdin 0 pwl(0 {vdd} 2u {vdd} {2u+tr} 0)
@@ -59,7 +65,19 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 save i(vdd) v(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q) v(xafe.intn_q)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
 + v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(cq8)
-tran 20n 832u 0 250n
+* the run pauses 1.5 ns before every rising clock edge and resumes, and steps at most 25 ns
+* without both, ngspice stops with 'timestep too small' at some clock edges (doc/notes.md)
+let tpause = 2.5u - 1.6n
+stop when time > $&tpause
+tran 20n 832u 0 25n
+while tpause < 829u
+  let tpause = tpause + 2.5u
+  delete all
+  stop when time > $&tpause
+  resume
+end
+delete all
+resume
 
 * two results, at the frame ends; a missing edge leaves its time at zero
 let half = v(vdd)[0] / 2

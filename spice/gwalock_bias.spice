@@ -107,5 +107,12 @@ cw5 vstp vss 5f
 cw6 vcm vss 10f
 cw7 vthp vss 10f
 cw8 vthn vss 10f
+* series nodes of the start-up, the step switches and the output pd switches
+cw10 ninj vss 1f
+cw11 ncs vss 1f
+cw12 nis vss 1f
+cw13 ot vss 1f
+cw14 oi vss 1f
+cw15 oq vss 1f
 
 .ends gwalock_bias

@@ -52,5 +52,12 @@ cw5 setp vss 2f
 cw6 setn vss 2f
 cw3 q vss 5f
 cw4 qb vss 5f
+* diffusion and wire on the internal nodes
+cw7 taili vss 1f
+cw8 tailt vss 1f
+cw9 di1 vss 1f
+cw10 di2 vss 1f
+cw11 na vss 1f
+cw12 nb vss 1f
 
 .ends gwalock_cmp

@@ -105,5 +105,8 @@ cw20 pd vss 10f
 cw21 pd_b vss 10f
 cw22 clamp vss 10f
 cw23 clamp_b vss 10f
+* series nodes of the clock gate and the one-shot
+cw24 ck_mid vss 1f
+cw25 sh_mid vss 1f
 
 .ends gwalock_drv

@@ -73,15 +73,14 @@ signoff sim channel at tt reads 76 counts for the calibration resistor and 38 an
 The same run shows the integrator nodes between 0.54 and 0.83 V at tt (0.62 to 0.92 V at ff_hot), about +/-130 mV around their mean against +/-100 mV planned. A decision taken at a falling edge moves charge only during the next full clock, so at full scale the differential reaches the threshold plus nearly two clocks of signal before a step lands. It is listed in signoff/pending (integrator-swing) with the headroom table.
 
 ## Transient runs stopped with 'timestep too small'
-The whole channel stops with 'timestep too small' at some clock edges: at a rising edge (272.5 us at tt before the change below, 542.5 us at ss_cold, 505.0 us at ff_hot) or 10 to 17 ns after a falling one, while the four comparators regenerate. The failures were traced as follows, each on a copy of the channel deck at ss_cold:
-- Raising gmin, shunt resistors or capacitors on every node, relaxed tolerances, the gear method, the other solver, more iterations a time point, a smaller maximum step and other d_cosim settings each moved the failure to another edge rather than removing it.
-- With the control logic replaced by piecewise-linear sources that replay its outputs from a run at tt, so that no XSPICE device is left, the run still stops at a comparator decision (228.8 us), so d_cosim and the bridges are not the cause.
-- In that open-loop copy, the run goes through all 832 us in 92 s once the four comparators are removed, and still stops with the SR latch removed, with the latch and the output inverters removed, with 1 to 2 fF on the comparator's internal nodes, or with the tails shortened to 1u/0.5u. Ideal resistors in place of rhigh and rppd change nothing.
-- In the open-loop copy at ss_cold the run also went through with the threshold pair removed, and with the threshold pair moved onto the input pair's tail (one 0.6u/8u tail). The same shared-tail comparator in the closed-loop channel still stopped at ss_cold (58.8 us) and in mismatch sample 4 (86.3 us), so the shared tail is not a fix, and removing the threshold pair would remove the thresholds themselves.
-- The node that ngspice names in the open-loop copy (clk) does not look like the cause: 20 fF added at clk left the failure at the same time, and with vntol loosened to 1e-5 the named node became vref.
-So the cause lies in the StrongARM stage itself, at the start and end of its evaluation. It is listed in signoff/pending (comparator-convergence) with the runs that stop.
+The whole channel stopped with 'timestep too small' at some clock edges, at ss_cold, ff_hot and in two of the four mismatch samples, while tt ran through. Each case repeats exactly, so every experiment below was a copy of the signoff deck of one failing run, started by hand. Two kinds of stop were seen.
 
-The d_cosim output delay was raised from its 1 ns default to 10 ns, about a register and buffer at the slow corner. With that delay and ngspice's own tolerances (reltol 1e-3, trap, KLU) the channel at tt runs through, and a rerun of the same deck gives the same counts, so the result in CI is repeatable.
+- Most stops fall exactly on a rising clock edge (77.5, 272.5, 505.0, 542.5, 625.0 us), with 'cause unrecorded'. At each of them the logic changes an output about 15 ns later, but the stop comes on the first step after the edge's breakpoint. Tolerances, the gear method, gmin, shunts, a larger d_cosim delay, ideal resistors in place of rhigh and rppd, and a logic whose co-simulator never loaded all left stops of this kind. Pausing the run 90 ps before such an edge with `stop when` and resuming it let the run pass that edge, and a copy paused before 77.5 us and 272.5 us ran to the end. Why a pause helps is not known; resuming sets up the analysis again.
+- A few stops fall 10 to 14 ns after a falling edge, while the four comparators regenerate and their latches flip. Breakpoints every 2 ns through that window made them more frequent, so they are not a matter of step size.
+
+Two further faults of the bench were found on the way. With a clock that has no breakpoints (a sine through two inverters), ngspice stepped over whole clock edges in one 50 to 200 ns step and the SR latch's series nodes reached -1.9 V, so between breakpoints the truncation error control does not follow these edges. Also, d_cosim printed 'XSPICE time is behind vtime' once after a rejected step, as its code model can't abandon a time step.
+
+Fix: the channel bench pauses and resumes 1.5 ns before every rising clock edge, with a zero-load pulse source placing a breakpoint there, and steps at most 25 ns. The d_cosim output delay stays at 10 ns, about a register and buffer at the slow corner. The comparator, driver and bias blocks got 1 fF of diffusion and wire on their internal series nodes. Over the seven channel runs of the sign-off (three corners and four samples), the pauses alone left one stop, the pauses with the capacitors one, the 25 ns step alone one (ff_hot at 505.0 us), and all three together none. The run at tt takes about 6 minutes beside six others and about 5 minutes alone.
 
 ## XSPICE slows the channel bench
 With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brings it to about 4.5 minutes and moved one count by one. xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
@@ -107,3 +106,7 @@ benches/drv_pulse.spice at ss_cold: the 86 ns one-shot left 69 mV of a 149 mV in
 
 ## Power-down current over the limit at ff_hot
 The powerdown bench (signoff run, schematic) reads 67.6 nA at ff_hot against 20 nA. Splitting the supplies in a copy of the analog top gave comparators 25 nA (the SR latch's series PMOS with their minimum-length NMOS off, and the precharge devices), drivers 22 nA (mostly the clamp driver's PMOS and the step drivers' PMOS), core 17 nA (in each integrator both idle pull-ups are closed in power-down, so the step sink has 1.32 V across it), TIA 2.5 nA and bias 1.2 nA. Not fixed yet: the next steps are to open one idle pull-up of each step sink in power-down, and stack or lengthen the off devices of the drivers and latches. It is listed in signoff/pending.
+
+## Comparators kick the reference lines
+A copy of the ss_cold channel run with every node saved shows vthp, vthn and vcm moving together by about 50 mV at every clock edge: up by about 55 mV as the comparators start to precharge and down by about 45 mV as they start to evaluate, settling back in about 1.5 us. The eight threshold devices (6u/1u) couple the swing of their drains into the 1.5 pF holds, and vcm follows through the reference string. Between 500 and 542 us each line spans about 75 mV peak to peak, while their difference spans 63 to 79 mV (nominal 70 mV there), so the trip points move by several mV and the integrators' common-mode reference is disturbed at every clock. Not fixed yet: larger holds slow the wake-up, so the options are a lower-impedance string, a buffer, or smaller threshold devices with less offset margin. It is listed in signoff/pending (reference-kick).
+
