@@ -15,14 +15,14 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. They come from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone on 2026-12-22. A dash means the bench gave no figure at that corner, and the reason is in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. They come from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone on 2026-12-23. A missed row is also listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Real-part admittance error (function_tt, function) | at most 5 % | 0.41 % | - | - | schematic, signoff run |
-| Admittance phase error | at most 3 deg | 0.24 deg | - | - | schematic, signoff run |
-| Real-part error, 4 mismatch samples at tt | at most 5 % | 0.41 and 0.28 % (samples 1, 3) | | | schematic, signoff run |
-| Phase error, 4 mismatch samples at tt | at most 3 deg | 0.36 and 0.43 deg (samples 1, 3) | | | schematic, signoff run |
+| Real-part admittance error (function_tt, function, real_error) | at most 5 % | 0.41 % | 5.31 % (missed) | 0.22 % | schematic, signoff run |
+| Admittance phase error | at most 3 deg | 0.24 deg | 1.70 deg | 0.85 deg | schematic, signoff run |
+| Real-part error, 4 mismatch samples at tt | at most 5 % | 0.41, 1.71, 0.41 and 0.93 % | | | schematic, signoff run |
+| Phase error, 4 mismatch samples at tt | at most 3 deg | 0.36, 0.51, 0.30 and 0.68 deg | | | schematic, signoff run |
 | Input-referred noise at 10 kHz | at most 1 pA/rtHz | 0.60 | 0.56 | 0.70 | schematic .noise, signoff run |
 | TIA phase margin with the sensor | at least 55 deg | 99.4 | 105.0 | 86.2 | schematic, signoff run |
 | TIA phase margin with the calibration resistor | | 78.1 | 84.4 | 66.1 | schematic, signoff run |
@@ -35,8 +35,9 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.39 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
 | I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.21 to 38.8 % | | | schematic, signoff run |
+| Counts: calibration resistor, sensor I and Q | | 76, 38, 35 | 82, 43, 37 | 66, 32, 32 | schematic, signoff run |
 
-At tt the calibration resistor counts 76 and the sensor 38 and 35, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. At ss_cold and ff_hot, and in two of the four mismatch samples, the channel's transient stops with 'timestep too small' before the sensor frame ends, so those rows have no figure yet. The I/Q mismatch figure still includes the multipliers' offset current, which the next version of its bench removes. A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %.
+At tt the calibration resistor counts 76 and the sensor 38 and 35, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. At ss_cold the real-part error of 5.31 % misses the 5 % limit, which is the next step. The channel bench pauses its transient before every rising clock edge to get past a stop of ngspice at some edges (doc/notes.md). The I/Q mismatch figure still includes the multipliers' offset current, which the next version of its bench removes. A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %.
 
 Supply current is taken over the sensor frame with the step reference included. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis.
 
