@@ -80,7 +80,7 @@ The whole channel stopped with 'timestep too small' at some clock edges, at ss_c
 
 Two more things were seen on the way. With a clock that has no breakpoints (a sine through two inverters), ngspice stepped over whole clock edges in one 50 to 200 ns step and the SR latch's series nodes reached -1.9 V, so between breakpoints the truncation error control does not follow these edges. Also, in two of the copies d_cosim printed 'XSPICE time is behind vtime' after a rejected step, as its code model can't abandon a time step.
 
-Fix: the channel bench pauses and resumes 1.5 ns before every rising clock edge, with a zero-load pulse source placing a breakpoint there, and steps at most 25 ns. The d_cosim output delay stays at 10 ns, about a register and buffer at the slow corner. The comparator, driver and bias blocks got 1 fF of diffusion and wire on their internal series nodes. On copies of the seven channel runs of the sign-off (three corners and four samples), the pauses alone left one stop in the six runs tried, the pauses with the capacitors one in seven, the 25 ns step alone one in seven (ff_hot at 505.0 us), and all three together none. A 50 ns step with the pauses and capacitors left two in seven. The sign-off run in CI then ran all seven through. The 25 ns step makes the run at tt about 90 s longer (372 s against 283 s in two batches of seven runs side by side). Alone on one thread the run at tt took 359 s of ngspice (360 s for `make channel` with its set-up), just inside the 6 minutes allowed.
+Fix: the channel bench pauses and resumes 1.5 ns before every rising clock edge, with a zero-load pulse source placing a breakpoint there, and steps at most 25 ns. The d_cosim output delay stays at 10 ns, about a register and buffer at the slow corner. The comparator, driver and bias blocks got 1 fF of diffusion and wire on their internal series nodes. On copies of the seven channel runs of the sign-off (three corners and four samples), the pauses alone left one stop in the six runs tried, the pauses with the capacitors one in seven, the 25 ns step alone one in seven (ff_hot at 505.0 us), and all three together none. A 50 ns step with the pauses and capacitors left two in seven. The sign-off run of .ci/run in a fresh clone then ran all seven through. The 25 ns step makes the run at tt about 90 s longer (372 s against 283 s in two batches of seven runs side by side). Alone on one thread the run at tt took 359 s of ngspice (360 s for `make channel` with its set-up), just inside the 6 minutes allowed.
 
 ## XSPICE slows the channel bench
 With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brings it to about 4.5 minutes and moved one count by one. xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
