@@ -2,12 +2,15 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build/rtl
 VENV := build/venv
+comma := ,
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/gwalock_ctrl.sv
 BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic channel test pytest signoff clean-rtl
+.PHONY: all cosim logic layout channel test pytest signoff crossings clean-rtl
 
 all: cosim logic
 
@@ -28,6 +31,15 @@ logic: $(BUILD)/ctrl_tb.vvp
 $(BUILD):
 	mkdir -p $@
 
+# the matched core, drawn from the netlists' sizes; the plot is committed, the GDS never
+layout: build/gds/gwalock_core.gds
+
+build/gds/gwalock_core.gds: layout/gwalock_core.py spice/gwalock_core.spice spice/gwalock_mult.spice spice/gwalock_integ.spice
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/gwalock_core.py -rd output=$@
+
+doc/gwalock_core.png: build/gds/gwalock_core.gds layout/plot_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$< -rd png=$@
+
 # python for the post scripts and the tests
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
@@ -41,10 +53,24 @@ channel: cosim $(VENV)/ok
 pytest: cosim $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q
 
-signoff: cosim $(VENV)/ok
+signoff: cosim layout $(VENV)/ok
 	@for config in $(CONFIGS); do \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
 	done
+
+# the crossing corners, outside CI: every bench once at each, about 40 minutes on 4 cores
+CROSS_BENCHES := channel,noise,tia_loop,cmfb_loop,powerdown,wakeup,startup,iq_gain,cmp_th,drv_pulse,headroom
+CROSS_CORNERS := slow_cold_high,fast_hot_low,slow_bcs,fast_wcs
+CROSS_JOBS ?= 4
+
+crossings: cosim layout $(VENV)/ok
+	mkdir -p build/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/gwalock_crossings.toml \
+		$(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) \
+		--out build/crossings/runs | tee build/crossings/summary.txt
+	python3 crossings/table.py build/crossings/summary.txt --benches $(CROSS_BENCHES) \
+		--corners $(CROSS_CORNERS) --runs build/crossings/runs/spec --run "make crossings at $$(git describe --always --dirty)" \
+		> doc/corner_crossings.md
 
 # what CI runs
 test: pytest signoff

@@ -4,9 +4,12 @@ channel: one frame on the 100 kohm calibration resistor, then one on the randles
 
 .param tr=5n tclk=2.5u tref=100u tstart=26.25u
 .param tswitch={tstart+4*tref}
+* vos: an input offset forced at elec, as the stimulus's dc level below vref
+.param vos=0
 
 * supply and logic inputs
-vdd vdd 0 {vdd}
+* the supply ramps up from 0 V, so that the run starts from a trivial operating point
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tclk/2-tr} {tclk})
 rck ck clk 1k
@@ -35,7 +38,7 @@ rcl vcl vclamp 1k
 bst vdd istep i = 80n * tanh((v(vdd) - v(istep)) / 50m)
 
 * stimulus, in phase with ref_i
-vs vs 0 sin(0.6 10m 10k {tstart})
+vs vs 0 sin({0.6-vos} 10m 10k {tstart})
 rsrc vs stim 100
 
 * calibration resistor until the first frame ends, then the randles sensor
@@ -59,8 +62,9 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 + upil dnil upql dnql rstl ready valid ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 vdd vss gwalock_ctrl_cosim
 
-* xspice cuts trtol to 1; 3 runs 30 % faster, and moved one count by one at tt
-.option reltol=1e-3 klu xtrtol=3
+* xspice cuts trtol to 1, which is kept. With xtrtol=3, runs on the extracted core stopped with
+* 'timestep too small' while the latches flipped after a falling clock edge (doc/notes.md)
+.option reltol=1e-3 klu
 .control
 save i(vdd) v(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q) v(xafe.intn_q)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
@@ -80,7 +84,7 @@ delete all
 resume
 
 * two results, at the frame ends; a missing edge leaves its time at zero
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 let tready = 0
 let tvalid1 = 0
 let tvalid2 = 0

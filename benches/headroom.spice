@@ -149,7 +149,7 @@ foreach case mid hi lo
   else
     * psp gives pmos quantities as magnitudes, and below threshold the margin is taken against 4 kT/q
     * the instance names are the schematic's, so once the core is drawn this bench needs --schematic
-    foreach dev xnb xta xtb xma xmb xqa xqb xqc xqd xtc1 xtc2 xc1 xc2 xc3 xc4
+    foreach dev xnb xft xta xtb xma xmb xca xcb xqa xqb xqc xqd xtc1 xtc2 xc1 xc2 xc3 xc4
       let vds = 1000 * @n.xafe.xcore.xmi.{$dev}.nsg13_lv_nmos[vds]
       let vdsat = 1000 * @n.xafe.xcore.xmi.{$dev}.nsg13_lv_nmos[vdss]
       let vgt = 1000 * @n.xafe.xcore.xmi.{$dev}.nsg13_lv_nmos[vgt]

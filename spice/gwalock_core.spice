@@ -16,8 +16,4 @@ xmq vref vtia lo_q lo_q_b ib_mq vcm pg_q pg_q outp_q outn_q vdd vss gwalock_mult
 xiq outp_q outn_q chop chop_b up_q up_q_b dn_q dn_q_b rst rst_b vstn vstp intp_q intn_q vdd vss
 + gwalock_integ
 
-* wire loads
-cw1 vtia vss 20f
-cw2 vcm vss 10f
-
 .ends gwalock_core

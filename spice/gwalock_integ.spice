@@ -29,15 +29,12 @@ xdn intn dn_b nsn vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xdp nsp dn_b intp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * idle: the sink rests at vdd and the source at vss, so neither saturates off
-xin1 vdd up ni1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+* rst opens the sink's pull-up, because in power-down the sink leaks about 4 nA with vdd across it
+* the frame reset opens it too, for 86 ns with no step pending, and it recovers within ns
+xir vdd rst ni0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xin1 ni0 up ni1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xin2 ni1 dn nsn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xip1 nsp up_b ni2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xip2 ni2 dn_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-* wire loads
-cw1 intp vss 10f
-cw2 intn vss 10f
-cw3 nsn vss 2f
-cw4 nsp vss 2f
 
 .ends gwalock_integ
