@@ -120,7 +120,8 @@ Second review of the plan
        pushes its nodes out of saturation.
      - blocks real_error at the corners
      - 3-sigma offset referred to elec, multiplier included, at most 1.5 mV
-     - not built yet: the forced-offset channel runs (pending row offset-runs)
+     - channel bench with 1.5 mV forced at elec in each polarity at ss_cold and ff_hot, rows
+       offset_real_error and offset_phase_error of signoff/gwalock.toml
    * - DR-16
      - Sleeping channels clamp their driven sensors to the shared vref and move it.
      - blocks phase_error in an array
@@ -157,12 +158,14 @@ Review of the first cut
        enters the gain.
      - stretch row measures offset
      - slope from two inputs of opposite sign
-     - not built yet (pending row iq-gain-offset)
+     - iq_gain prints offset_i_na and offset_q_na apart from each path's gain; stretch row
+       iq_mismatch over 10 samples
    * - FC-2
      - The integrator holds its charge for only 65 us at tt.
      - up to 1.6 % of real-part margin at ff_hot
-     - a time constant of at least 130 us at every corner
-     - not built yet (pending row integrator-leak)
+     - a time constant of at least 130 us at every corner, from a self-cascode on the pair
+     - self-cascode on the multiplier's pair; iq_gain prints tau_us at every corner (242.6,
+       266.7 and 201.7 us on the schematic at tt, ss_cold and ff_hot)
    * - FC-3
      - The TIA loop with the calibration resistor has 62 deg at ss_cold and ff_hot, and no bench
        printed it.

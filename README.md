@@ -15,29 +15,34 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. They come from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone on 2026-12-23. A missed row is also listed in signoff/pending with its reason.
+The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 74.2 um, 14,715 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Every figure below comes from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone of commit 437665d on 2026-12-23. A missed row is also listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Real-part admittance error (function_tt, function, real_error) | at most 5 % | 0.41 % | 5.31 % (missed) | 0.22 % | schematic, signoff run |
-| Admittance phase error | at most 3 deg | 0.24 deg | 1.70 deg | 0.85 deg | schematic, signoff run |
-| Real-part error, 4 mismatch samples at tt | at most 5 % | 0.41, 1.71, 0.41 and 0.93 % | | | schematic, signoff run |
-| Phase error, 4 mismatch samples at tt | at most 3 deg | 0.36, 0.51, 0.30 and 0.68 deg | | | schematic, signoff run |
-| Input-referred noise at 10 kHz | at most 1 pA/rtHz | 0.60 | 0.56 | 0.70 | schematic .noise, signoff run |
+| Real-part admittance error (function_tt, function, real_error) | at most 5 % | 1.53 % | 0.56 % | 1.39 % | extracted core, signoff run |
+| Admittance phase error | at most 3 deg | 0.28 deg | 0.52 deg | 0.63 deg | extracted core, signoff run |
+| Real-part error, 4 mismatch samples at tt | at most 5 % | 0.80, 0.80, 0.29 and 0.83 % | | | extracted core, signoff run |
+| Phase error, 4 mismatch samples at tt | at most 3 deg | 0.41, 0.35, 0.28 and 0.36 deg | | | extracted core, signoff run |
+| Input-referred noise at 10 kHz | at most 1 pA/rtHz | 0.61 | 0.56 | 0.72 | .noise, extracted core, signoff run |
 | TIA phase margin with the sensor | at least 55 deg | 99.4 | 105.0 | 86.2 | schematic, signoff run |
-| TIA phase margin with the calibration resistor | | 78.1 | 84.4 | 66.1 | schematic, signoff run |
+| TIA phase margin with the calibration resistor | | 77.9 | 84.2 | 65.9 | schematic, signoff run |
 | OTA DC gain and GBW with Rf and the sensor | | 102.5 dB, 9.96 MHz | 102.6 dB, 9.19 MHz | 95.9 dB, 9.40 MHz | schematic, signoff run |
-| Integrator common-mode loop phase margin | at least 55 deg | 73.6 | 82.7 | 68.8 | schematic, signoff run |
-| Supply current while converting | at most 25 uA | 14.97 uA | | | schematic, signoff run |
-| Power-down current | at most 20 nA | | | 67.6 nA (missed) | schematic, signoff run |
-| Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | schematic, signoff run |
-| TIA output at ready against its settled swing | at most 1 % | 0.07 % | 0.20 % | 0.005 % | schematic, signoff run |
+| Integrator common-mode loop phase margin | at least 55 deg | 49.3 (missed) | 54.7 (missed) | 46.2 (missed) | extracted core, signoff run |
+| Integrator hold time constant (integrator_hold, own row) | at least 130 us | 225.7 | 300.7 | 179.1 | extracted core, signoff run |
+| Supply current while converting | at most 25 uA | 15.06 uA | | | extracted core, signoff run |
+| Power-down current | at most 20 nA | | | 73.4 nA (missed) | extracted core, signoff run |
+| Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | extracted core, signoff run |
+| TIA output at ready against its settled swing | at most 1 % | 0.19 % | 0.19 % | 0.04 % | extracted core, signoff run |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.39 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
-| I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.21 to 38.8 % | | | schematic, signoff run |
-| Counts: calibration resistor, sensor I and Q | | 76, 38, 35 | 82, 43, 37 | 66, 32, 32 | schematic, signoff run |
+| Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 129.2 | 116.3 | 141.3 | extracted core, signoff run of core.toml |
+| Counts: calibration resistor, sensor I and Q | | 82, 41, 38 | 88, 45, 40 | 72, 35, 34 | extracted core, signoff run |
 
-At tt the calibration resistor counts 76 and the sensor 38 and 35, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. At ss_cold the real-part error of 5.31 % misses the 5 % limit, which is the next step. The channel bench pauses its transient before every rising clock edge to get past a stop of ngspice at some edges (doc/notes.md). The I/Q mismatch figure still includes the multipliers' offset current, which the next version of its bench removes. A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %.
+| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | 0.56 and 2.90 % | no figure (run stopped) and 1.39 % | extracted core, signoff run |
+| Phase error with 1.5 mV forced at elec (offset_phase_error, own row) | at most 3 deg | | 0.52 and 0.82 deg | no figure (run stopped) and 0.63 deg | extracted core, signoff run |
+| I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.25 to 5.49 % | | | extracted core, signoff run |
+
+At tt the calibration resistor counts 82 and the sensor 41 and 38, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part, so the figures at the three corners are within a count of each other. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI.
 
 Supply current is taken over the sensor frame with the step reference included. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis.
 
@@ -52,7 +57,9 @@ Supply current is taken over the sensor frame with the step reference included. 
 | gwalock/calibration.py | single complex calibration and error arithmetic |
 | tests/ | pytest tests, the logic testbench and their cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| layout/ | klayout.db scripts that draw the matched core and plot it |
+| crossings/ | the crossing corners run outside CI, and the writer of their table |
+| doc/ | design notes, the design review table, the corner crossings and the core's layout plot |
 
 ## Ports
 
@@ -75,7 +82,7 @@ The admittance is proportional to count_i + j count_q: a resistor alone gives a 
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command, which is installed on the machines this project runs on. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout 0.30 with the IHP SG13G2 kit under PDK_ROOT, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command, which is installed on the machines this project runs on. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 On a fresh machine, one command runs the main job, a conversion of the calibration resistor and the sensor at typical, which prints the counts and errors:
 
@@ -85,4 +92,6 @@ and one runs the tests that CI runs, the pytest suite and `signoff run` whole on
 
     make test
 
-Both build the logic from source and make their Python environment in build/venv first. `.ci/run` installs the system packages and then runs `make test`.
+Both build the logic from source and make their Python environment in build/venv first, and `make test` draws the core into build/gds/gwalock_core.gds with KLayout (`make layout`). The GDS is never committed. `.ci/run` installs the system packages and then runs `make test`.
+
+Two targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores).

@@ -9,7 +9,10 @@ The CMFB tails first carried 0.25 uA each, so the 5x loads asked for 1.25 uA per
 With 4 x rhigh w=0.5u l=80u of degeneration the small-signal transresistance measured 1.55 MOhm, because the pair's 2/gm is about 0.68 MOhm with body effect. That would give about 82 counts for the calibration resistor instead of 92. Fix: l=65u per segment (0.71 MOhm). Measured at 100 mV input: 73.8 nA per side at tt (1.36 MOhm), 56 nA at ss_cold and 100 nA at ff_hot, which tracks rhigh as Rf does.
 
 ## Integrator holds its charge for only about 65 us
-benches/iq_gain.spice at tt shows the differential integrator voltage after one step decaying at 2.1 mV/us from 137 mV, a time constant near 65 us, against at least 5 frames (2 ms) in the budget. The cause is the output resistance of the uncascoded PMOS loads (2u/8u at 0.25 uA) and the switches on the integrator nodes. Not fixed yet: cascoded loads or longer loads are the next step, and the channel bench will show what the loss costs.
+benches/iq_gain.spice at tt showed the differential integrator voltage after one step decaying with a time constant near 65 us (45.6 us at ff_hot), against at least 130 us. The NMOS pair set it, not the loads: sg13_lv NMOS reaches a gm/gds of only about 36 at 2u/4u and 0.25 uA (58 even at 16u), so the pair side gave about 42 of the 48 nS at tt and the loads 5.8 nS. The quad's on devices sit in triode and do not cascode the pair, and ss_cold leaves no room for a separately biased cascode. Fix: a self-cascode of 8u/1u on the pair's gates (xca, xcb), which costs about 10 mV of source headroom. iq_gain, schematic, reads tau_us 242.6 at tt, 266.7 at ss_cold and 201.7 at ff_hot.
+
+## iq_gain read the offset current as gain
+With lo static the multiplier's offset current was not chopped, so it entered each path's slope, and ten mismatch samples at tt read 0.2 to 39 % while the steps agreed within 3 %. Fix: the slope comes from the difference of two inputs of opposite sign, the offset is printed as a current (offset_i_na, offset_q_na), and tau_us comes from three samples 40 us apart, so the decay's end point drops out. With `--samples 10` at tt the mismatch then reads 0.19 to 3.69 %, 7 of 10 over 1 %, the rest being the step sources' copies (up to 5 % between paths) and 1 to 2 % of transconductance. tau_us is clean on nominal runs only, since a sample's offset current drags the decay off centre.
 
 ## Step size
 benches/iq_gain.spice at tt: an up step moves the differential by -143.4 mV and a down step by +139.0 mV, against 133 mV planned. The 30 fF of wire and comparator load and the step source's output resistance account for part of it. The up and down steps use the same current sources, so the calibration absorbs the common part.
@@ -17,51 +20,41 @@ benches/iq_gain.spice at tt: an up step moves the differential by -143.4 mV and 
 ## Multiplier headroom
 benches/headroom.spice takes the operating point of the whole analog top with the clamp released, lo = 0 (xqa and xqb conduct) and chop = 0 (xka and xkb conduct). Three inputs are taken: zero, and an electrode current of 100 nA of either sign, which puts vtia at the corner's full-scale swing above or below vref. With the switches static the integrators have no DC path, so each case is centred within 2 mV by a bisection. At zero input it moves the stimulus level, as the noise bench does. With an input it moves a bench current source between the I integrator nodes (ibal), which stands in for the average step current. The margin is vds minus vdsat (vdss of the PSP model), or vds minus 4 kT/q for a device below threshold.
 
-The table below is from the schematic, made with `signoff sim signoff/gwalock.toml headroom --corner ss_cold` and `--corner ff_hot`. The run at tt was also made.
+The table below is from the schematic, made with `signoff sim signoff/gwalock.toml headroom --corner ss_cold --schematic` and `--corner ff_hot`, on the multiplier with its self-cascode, foot switch and unit mirrors. At ss_cold 4 kT/q is 94.2 mV, vcm 648.7 mV and the integrator common mode 640.9 mV; at ff_hot they are 118.3, 791.0 and 789.1 mV. Full scale puts vtia 132.2 mV from vref at ss_cold and 67.6 mV at ff_hot, with about 82 and 74 nA of product current.
 
-| Corner | 4 kT/q | vcm | Integrator common mode | vtia offset at full scale | Product current at full scale |
-|---|---|---|---|---|---|
-| tt | 102.8 mV | 719.7 mV | 697.2 mV | +99.9 / -100.0 mV | 77.0 / 76.6 nA |
-| ss_cold | 94.2 mV | 647.8 mV | 605.2 mV | +132.2 / -132.2 mV | 79.3 / 78.6 nA |
-| ff_hot | 118.3 mV | 791.6 mV | 779.2 mV | +67.6 / -67.6 mV | 70.6 / 70.3 nA |
+Each device is shown at the input that leaves it the least margin, marked (+) for vtia above vref, (-) below and (0) at zero input. Voltages are in mV.
 
-Each device is shown at the input that leaves it the least margin, marked (+) for vtia above vref, (-) below and (0) at zero input. Voltages are in mV, and ref is vdsat or, where marked, 4 kT/q.
+| Device | ss_cold vds | ss_cold margin | ff_hot vds | ff_hot margin |
+|---|---|---|---|---|
+| xnb | 230 (-) | 135 | 130 (-) | 12 |
+| xft | 4 (-) | -155 | 2 (-) | -345 |
+| xta | 261 (-) | 167 | 349 (-) | 230 |
+| xtb | 176 (-) | 81 | 308 (-) | 190 |
+| xma | 78 (-) | -35 | 116 (-) | -31 |
+| xmb | 75 (+) | -39 | 115 (+) | -33 |
+| xca | 271 (+) | 176 | 308 (+) | 190 |
+| xcb | 164 (+) | 70 | 259 (+) | 141 |
+| xqa | 8 (-) | -100 | 4 (+) | -237 |
+| xqb | 8 (+) | -101 | 3 (+) | -236 |
+| xqc | 1 (+) | -93 | 1 (+) | -118 |
+| xqd | 3 (-) | -91 | 0 (-) | -118 |
+| xtc1 | 365 (+) | 271 | 620 (+) | 502 |
+| xtc2 | 368 (-) | 274 | 621 (-) | 503 |
+| xc1 | 706 (-) | 612 | 696 (-) | 578 |
+| xc2 | 279 (-) | 185 | 374 (-) | 256 |
+| xc3 | 707 (+) | 613 | 697 (0) | 579 |
+| xc4 | 278 (+) | 184 | 374 (+) | 255 |
+| xpb | 502 (0) | 364 | 421 (0) | 234 |
+| xpm | 846 (+) | 708 | 1188 (+) | 1002 |
+| xla | 434 (-) | 327 | 529 (-) | 387 |
+| xlb | 438 (+) | 329 | 531 (+) | 388 |
+| xpd | 426 (-) | 319 | 322 (-) | 180 |
+| xka | 3 (-) | -169 | 1 (-) | -361 |
+| xkb | 0 (0) | -169 | 0 (0) | -361 |
+| xkc | 1 (0) | -93 | 1 (0) | -118 |
+| xkd | 1 (0) | -93 | 1 (0) | -118 |
 
-| Device | Role | ss_cold vds | ss_cold ref | ss_cold margin | ff_hot vds | ff_hot ref | ff_hot margin | Mark |
-|---|---|---|---|---|---|---|---|---|
-| xma | pair | 298 (+) | 94 (4 kT/q) | 203 | 393 (+) | 135 | 258 |  |
-| xmb | pair | 200 (+) | 111 | 89 | 350 (+) | 142 | 207 | ss_cold under 4 kT/q |
-| xta | tail | 276 (-) | 114 | 162 | 366 (-) | 153 | 213 |  |
-| xtb | tail | 193 (-) | 114 | 78 | 327 (-) | 153 | 174 | ss_cold under 4 kT/q |
-| xqa | quad, on | 7 (+) | 124 | -117 | 3 (+) | 247 | -244 | negative at both |
-| xqb | quad, on | 4 (+) | 119 | -115 | 3 (-) | 246 | -243 | negative at both |
-| xqc | quad, off | 5 (+) | 94 (4 kT/q) | -89 | 1 (+) | 118 (4 kT/q) | -117 | negative at both |
-| xqd | quad, off | 6 (-) | 94 (4 kT/q) | -89 | 1 (-) | 118 (4 kT/q) | -118 | negative at both |
-| xla | load | 467 (-) | 144 | 324 | 539 (-) | 198 | 341 |  |
-| xlb | load | 474 (+) | 146 | 328 | 540 (+) | 199 | 341 |  |
-| xtc1 | CMFB tail | 366 | 111 | 255 | 613 | 160 | 453 |  |
-| xtc2 | CMFB tail | 367 | 111 | 256 | 614 | 160 | 454 |  |
-| xc1 | CMFB pair, output side | 710 (-) | 94 (4 kT/q) | 616 | 705 (-) | 118 (4 kT/q) | 586 |  |
-| xc3 | CMFB pair, output side | 712 (+) | 94 (4 kT/q) | 618 | 705 (+) | 118 (4 kT/q) | 587 |  |
-| xc2 | CMFB pair, vcm side | 198 (+) | 94 (4 kT/q) | 104 | 262 (-) | 118 (4 kT/q) | 144 |  |
-| xc4 | CMFB pair, vcm side | 196 (+) | 94 (4 kT/q) | 102 | 261 (+) | 118 (4 kT/q) | 143 |  |
-| xpd | CMFB diode | 512 | 142 | 370 | 442 | 205 | 238 |  |
-| xpb | bias diode | 499 | 137 | 362 | 417 | 184 | 232 |  |
-| xpm | bias mirror | 791 | 137 | 654 | 1108 | 184 | 924 |  |
-| xnb | bias diode | 289 | 114 | 174 | 212 | 153 | 59 | ff_hot under 4 kT/q |
-| xka | output chopper, on | 4 (-) | 150 | -147 | 1 (-) | 354 | -353 | negative at both |
-| xkb | output chopper, on | 0 (0) | 146 | -146 | 0 (0) | 353 | -353 | negative at both |
-| xkc | output chopper, off | 0 (0) | 94 (4 kT/q) | -94 | 0 (0) | 118 (4 kT/q) | -118 | negative at both |
-| xkd | output chopper, off | 0 (0) | 94 (4 kT/q) | -94 | 0 (0) | 118 (4 kT/q) | -118 | negative at both |
-
-Every device marked negative is a switch. The on devices of the quad and the output chopper sit in triode by design with at most 7 mV across them, and the off devices carry no current. Note that the quad's on devices have only 46 to 67 mV of overdrive at ss_cold, so they are far from acting as a cascode for the pair.
-
-Three devices fall under 4 kT/q of margin:
-- xmb at ss_cold with vtia 132 mV above vref has 200 mV across it against 111 mV of vdsat, 89 mV of margin. Its vds is still 8.5 kT/q, so the drains keep the planned 4 kT/q above the sources.
-- xtb at ss_cold with vtia 132 mV below vref has 193 mV across it against 114 mV of vdsat, 78 mV of margin. Its vds is 8.2 kT/q, above the planned 4.5 kT/q.
-- xnb at ff_hot has 59 mV of margin, but it is diode connected and can't leave saturation.
-
-At tt no device apart from the switches is under 4 kT/q. At ff_hot, where vtia reaches 0.668 V, the pair keeps at least 350 mV between drain and source, so the case that set vcm_int at 0.6 vdd holds. The tightest devices are xmb and its tail xtb at ss_cold, where the integrator common mode sits 43 mV below vcm.
+The devices with a negative margin are the switches, the foot switch xft and the bottom devices of the self-cascoded pair (xma, xmb). The on devices of the quad and the output chopper sit in triode with at most 8 mV across them, the off devices carry no current, and xft drops 2 to 4 mV common to the diode and every tail. The pair's bottom devices run about 35 mV under their vdsat by design, since the 8u/1u top devices saturate with 70 mV of margin or more. The tightest saturated devices are xcb (70 mV) and xtb (81 mV) at ss_cold with the full-scale input, and the diode xnb at ff_hot (12 mV), which can't leave saturation.
 
 ## Channel bench read its frames in reverse
 The first channel run at tt gave count_i 76 and count_q 0 for the "sensor" and 38 and 35 for the "calibration resistor". The bench's switch models are closed when their control is low (swoff) and open when it is high (swon), so the calibration resistor is connected first and the sensor second, while the bench labelled them the other way round. Fix: the first frame is read as the calibration frame and the second as the sensor's, and the supply current is averaged over the second frame. The sensor is switched in at a zero crossing of the stimulus, where its double layer needs no charge.
@@ -82,8 +75,10 @@ Two more things were seen on the way. With a clock that has no breakpoints (a si
 
 Fix: the channel bench pauses and resumes 1.5 ns before every rising clock edge, with a zero-load pulse source placing a breakpoint there, and steps at most 25 ns. The d_cosim output delay stays at 10 ns, about a register and buffer at the slow corner. The comparator, driver and bias blocks got 1 fF of diffusion and wire on their internal series nodes. On copies of the seven channel runs of the sign-off (three corners and four samples), the pauses alone left one stop in the six runs tried, the pauses with the capacitors one in seven, the 25 ns step alone one in seven (ff_hot at 505.0 us), and all three together none. A 50 ns step with the pauses and capacitors left two in seven. The sign-off run of .ci/run in a fresh clone then ran all seven through. The 25 ns step makes the run at tt about 90 s longer (372 s against 283 s in two batches of seven runs side by side). Alone on one thread the run at tt took 359 s of ngspice (360 s for `make channel` with its set-up), just inside the 6 minutes allowed.
 
+On the extracted core the stops came back. Of eleven channel runs with the pauses (three corners, four samples at tt and four forced-offset runs), three stopped 10 to 15 ns after a falling clock edge while a comparator's latch flipped, at 46.3 us (ss_cold), 318.8 us (tt, sample 1) and 446.3 us (ss_cold, +1.5 mV), and the ss_cold run of an earlier batch failed its operating point outright (gmin and source stepping both failed). Copies of the failing decks ran through with each of: xtrtol at its default, xtrtol=2, gear with xtrtol=3, and pauses before the falling edges as well, and a fourth copy with the falling-edge pauses stopped at 36.3 us. Since any change moved the stops, none of these is shown to cure them. The bench now keeps xtrtol at its default, which is the tighter setting, and ramps the supply up from 0 V over 0.5 us, so that the operating point is trivial. Its first frame still starts at 26.25 us, after ready.
+
 ## XSPICE slows the channel bench
-With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brings it to about 4.5 minutes and moved one count by one. xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
+With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brought it to about 4.5 minutes and moved one count by one, and was used until the core was drawn (see the stops above). xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
 
 ## Bias hold capacitors lost
 xcp and xcn each named both a transistor and a threshold hold capacitor in the bias, so one of each was dropped. Fix: the capacitors are xhp and xhn.
@@ -106,7 +101,26 @@ benches/drv_pulse.spice at ss_cold: the 86 ns one-shot left 69 mV of a 149 mV in
 
 ## Power-down current over the limit at ff_hot
 The powerdown bench (signoff run, schematic) reads 67.6 nA at ff_hot against 20 nA. Splitting the supplies in a copy of the analog top gave comparators 25 nA (the SR latch's series PMOS with their minimum-length NMOS off, and the precharge devices), drivers 22 nA (mostly the clamp driver's PMOS and the step drivers' PMOS), core 17 nA (in each integrator both idle pull-ups are closed in power-down, so the step sink has 1.32 V across it), TIA 2.5 nA and bias 1.2 nA. Not fixed yet: the next steps are to open one idle pull-up of each step sink in power-down, and stack or lengthen the off devices of the drivers and latches. It is listed in signoff/pending.
+The core's share was not all step sinks: at ff_hot the sinks drew about 8.7 nA and the two multipliers about 7.2 nA (CMFB tails 4.4, loads 1.6, bias mirror 1.2). Fix in the core: rst, which the logic holds high in power-down, opens the sink's pull-up (xir), and a foot switch gated by vcm (xft), which the bias pulls to vss in power-down, opens every mirror device of the multiplier. During the 86 ns frame reset the sink node recovers in 2.8 ns at ss_cold. A split-supply copy of the powerdown deck then gave 3.84 nA for the core at ff_hot, mostly the load gates still rising and the bias's output-sink leakage mirrored through xpb and xpm. Foot widths of 2u and 0.3u and two stacked 1u devices gave 4.09, 3.67 and 3.69 nA.
 
 ## Comparators kick the reference lines
 A copy of the ss_cold channel run with every node saved shows vthp, vthn and vcm moving together by about 50 mV at every clock edge: up by about 55 mV as the comparators start to precharge and down by about 45 mV as they start to evaluate, settling back in about 1.5 us. The eight threshold devices (6u/1u) couple the swing of their drains into the 1.5 pF holds, and vcm follows through the reference string. Between 500 and 542 us each line spans about 75 mV peak to peak, while their difference spans 63 to 79 mV (nominal 70 mV there), so the trip points move by several mV and the integrators' common-mode reference is disturbed at every clock. Not fixed yet: larger holds slow the wake-up, so the options are a lower-impedance string, a buffer, or smaller threshold devices with less offset margin. It is listed in signoff/pending (reference-kick).
 
+
+## Real-part error at ss_cold: the multiplier's common mode sat low
+The channel at ss_cold read 5.31 % (signoff run of the last landing, schematic). A copy of that run with the integrator, step and reference nodes saved was taken apart clock by clock, fitting each clock's change of the integrator differential to the demodulated TIA output, the up and down steps and a leak. Demodulating vtia itself over the same windows gives a real-part error of -0.7 %, so the TIA and the frame timing are not the cause. The counts, corrected by each frame's residue, place the calibration frame's phase 1.3 deg away from the sensor frame's, which is about 2 % of real part at the sensor's 42 deg. The fit fails only in the calibration frame's Q path, which swings to -208 mV: in the 14 clocks with the differential below -150 mV the integrator loses about 27 mV a clock, about three steps in the frame. A DC sweep of the core at ss with the integrator nodes forced shows the cliff. With the common mode at 0.588 V the gain is flat to +/-200 mV and falls to zero at 250 mV, where the low node is at 0.46 V; with the common mode at vcm (0.648 V) it is flat to +/-250 mV. The integrators sat at 0.588 to 0.605 V because the multiplier's CMFB ran 42 mV below vcm: its 0.4u diode and tails are narrow devices that do not scale to the 2u loads and tail sources, so the loads gave 4.4 times the diode current instead of 5 and the CMFB pairs had to unbalance to make up the difference (23 mV low at tt, 11 mV at ff_hot). A run with the frames started 200 us later read 4.04 %, with one count more in the calibration frame.
+Fix: every mirror in the multiplier is built from the same 2u/8u unit (the loads and the tail sources five units, the CMFB diode and tails one). In a DC run of the multiplier this brings the outputs to within 8 mV of vcm at ss_cold, 5 mV at tt and 2 mV at ff_hot.
+
+## Core layout
+layout/gwalock_core.py draws the core from the netlists' sizes and one placement table, and `signoff run signoff/core.toml` passes DRC and LVS on it (14,715 um2). Faults met while drawing it, with the figures from core_step and iq_gain on the extracted core:
+- Every inner net first went to a column at the centre, which put 34 to 40 fF on the step-source nodes. Those nodes rest at a rail between steps, so their charge came off every step (112 mV at tt), and it kicked vstn. Fix: Metal3 risers over the devices, and the step sink next to its switches.
+- The step fell to 108 mV at ss_cold once the tails grew to 17 units, because the nsp track ran about 40 um beside vstp. Fix: the step switches grouped apart from the reset and chopper devices, and the sink and source moved next to them (116 mV).
+- The up step was 4.6 % larger than the down step at tt, because the dn_b track ran beside vstn for about 28 um (7 fF) and each dn_b edge dipped the sink's bias. Fix: the bias spines run between the supply spines, and the quad row was reordered (0.6 %).
+- Q's two capacitor plates were neighbours in the order Ip Qp Qn In, which added 3.2 fF between them and set the paths' steps 0.18 % apart. Fix: TopMetal1 vss shields between and beside all plates, and full-width top-plate tracks with vss shields between them (0.016 %).
+- The cascode drawn as 1u units held the integrators for 191 us at tt against 245 us on the schematic. 4u units give 225 us and keep the pair's centroid.
+- With the intn track next to rst_b, the two integrator nodes took unequal charge at the end of a reset. Fix: the reset PMOS units first in their row.
+- The PMOS units' own pSD left notches (pSD.b), ring contacts crowded at the corners (Cnt.b), and short one-terminal tracks were under the minimum area (M2.d). Fix: one pSD shape a row, spacing-aware ring contacts, a minimum track length.
+- KLayout's -r ignores SystemExit and exits with 0, so a table error passed silently. The script raises its own exception instead.
+
+## CMFB phase margin lost with the unit mirrors
+With the multiplier's loads built of five 2u/8u units, cmfb_loop reads 49.3 deg at tt, 54.7 at ss_cold and 46.2 at ff_hot (signoff run of .ci/run, extracted core) against 73.5 deg at tt before. The loads put about 1.1 pF on the load gates, and the CMFB diode at 0.05 uA places their pole near the loop's 160 kHz crossing. Not fixed yet: a CMFB with one-unit loads and diode and five-unit tails (0.25 uA in the diode, about 1 uA more in all) reads 86.5 deg at tt on the schematic, but the layout table for it is not yet clean in DRC and LVS (an extra mirror row broke the capacitor tracks and the latch-up tap spacing). It is listed in signoff/pending.
