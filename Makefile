@@ -59,7 +59,9 @@ signoff: cosim layout $(VENV)/ok
 	done
 
 # the crossing corners, outside CI: every bench once at each, about 40 minutes on 4 cores
-CROSS_BENCHES := channel,noise,tia_loop,cmfb_loop,powerdown,wakeup,startup,iq_gain,cmp_th,drv_pulse,headroom
+# headroom probes devices by name, which the extracted core has lost, so it runs on the schematic
+CROSS_BENCHES := channel,noise,tia_loop,cmfb_loop,powerdown,wakeup,startup,iq_gain,cmp_th,drv_pulse
+CROSS_SCHEMATIC := headroom
 CROSS_CORNERS := slow_cold_high,fast_hot_low,slow_bcs,fast_wcs
 CROSS_JOBS ?= 4
 
@@ -68,8 +70,12 @@ crossings: cosim layout $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/gwalock_crossings.toml \
 		$(subst $(comma), ,$(CROSS_BENCHES)) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) \
 		--out build/crossings/runs | tee build/crossings/summary.txt
-	python3 crossings/table.py build/crossings/summary.txt --benches $(CROSS_BENCHES) \
-		--corners $(CROSS_CORNERS) --runs build/crossings/runs/spec --run "make crossings at $$(git describe --always --dirty)" \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/gwalock_crossings.toml \
+		$(subst $(comma), ,$(CROSS_SCHEMATIC)) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --schematic \
+		--out build/crossings/schematic | tee -a build/crossings/summary.txt
+	python3 crossings/table.py build/crossings/summary.txt --benches $(CROSS_BENCHES),$(CROSS_SCHEMATIC) \
+		--corners $(CROSS_CORNERS) --runs build/crossings/runs/spec --runs build/crossings/schematic/spec \
+		--schematic $(CROSS_SCHEMATIC) --run "make crossings at $$(git describe --always --dirty)" \
 		> doc/corner_crossings.md
 
 # what CI runs

@@ -48,11 +48,15 @@ echo "kt4_mv = $&kt4_mv"
 * three cases: zero input, and full-scale electrode current of both signs (vtia at vref -/+ 100 mV)
 * the integrators have no dc path, so a bisection centres the i integrator in each case
 * at zero input it moves the stimulus level, as the noise bench does, and with an input it moves ibal
+* four more hold a full-scale input with the integrator at the channel's largest swing,
+* 130 mV a side, which is beyond the plan's 100 mV because a step lands up to 1.5 clocks after its decision
 set stimulus = 0.6
-foreach case mid hi lo
+set swing = 0.26
+foreach case mid hi lo hi_up hi_down lo_up lo_down
   set source = ibal
   set centre = 0
   set span = 250e-9
+  set target = 0
   alter vs dc = $stimulus
   alter ibal dc = 0
   alter iel dc = 0
@@ -73,6 +77,32 @@ foreach case mid hi lo
     alter iel dc = 100n
     set tag = "_lo"
   end
+  strcmp other $case hi_up
+  if $other = 0
+    alter iel dc = -100n
+    set target = $swing
+    set tag = "_hi_up"
+  end
+  strcmp other $case hi_down
+  if $other = 0
+    alter iel dc = -100n
+    let target = -$swing
+    set target = "$&target"
+    set tag = "_hi_down"
+  end
+  strcmp other $case lo_up
+  if $other = 0
+    alter iel dc = 100n
+    set target = $swing
+    set tag = "_lo_up"
+  end
+  strcmp other $case lo_down
+  if $other = 0
+    alter iel dc = 100n
+    let target = -$swing
+    set target = "$&target"
+    set tag = "_lo_down"
+  end
 
   * bisection while either end is railed, false position once both are within 300 mV
   * vectors are kept in variables because every op opens a new plot
@@ -82,12 +112,12 @@ foreach case mid hi lo
   let level = $centre + ($low)
   alter $source dc = $&level
   op
-  let dm = v(xafe.intp_i) - v(xafe.intn_i)
+  let dm = v(xafe.intp_i) - v(xafe.intn_i) - ($target)
   set dmlow = "$&dm"
   let level = $centre + $high
   alter $source dc = $&level
   op
-  let dm = v(xafe.intp_i) - v(xafe.intn_i)
+  let dm = v(xafe.intp_i) - v(xafe.intn_i) - ($target)
   set dmhigh = "$&dm"
   let across = dm * ($dmlow)
   set middle = 0
@@ -105,7 +135,7 @@ foreach case mid hi lo
         let level = $centre + middle
         alter $source dc = $&level
         op
-        let dm = v(xafe.intp_i) - v(xafe.intn_i)
+        let dm = v(xafe.intp_i) - v(xafe.intn_i) - ($target)
         if abs(dm) < 2e-3
           set done = 1
         end
@@ -144,11 +174,13 @@ foreach case mid hi lo
   echo _mv = $&vtia_mv
   echo -n balance$tag
   echo _na = $&balance_na
-  if abs(dm_mv) > 20
-    echo "case $case: i integrator off centre by more than 20 mV, no margins given"
+  let miss_mv = dm_mv - 1000 * ($target)
+  if abs(miss_mv) > 20
+    echo "case $case: i integrator more than 20 mV off its target, no margins given"
   else
     * psp gives pmos quantities as magnitudes, and below threshold the margin is taken against 4 kT/q
     * the instance names are the schematic's, so once the core is drawn this bench needs --schematic
+    let worst = 1e6
     foreach dev xnb xft xta xtb xma xmb xca xcb xqa xqb xqc xqd xtc1 xtc2 xc1 xc2 xc3 xc4
       let vds = 1000 * @n.xafe.xcore.xmi.{$dev}.nsg13_lv_nmos[vds]
       let vdsat = 1000 * @n.xafe.xcore.xmi.{$dev}.nsg13_lv_nmos[vdss]
@@ -157,6 +189,9 @@ foreach case mid hi lo
       let margin = vds - vdsat
       if vgt < 0
         let margin = vds - $kt4_mv
+      end
+      if margin < worst
+        let worst = margin
       end
       echo -n $device
       echo _vds_mv = $&vds
@@ -176,6 +211,9 @@ foreach case mid hi lo
       if vgt < 0
         let margin = vds - $kt4_mv
       end
+      if margin < worst
+        let worst = margin
+      end
       echo -n $device
       echo _vds_mv = $&vds
       echo -n $device
@@ -194,6 +232,9 @@ foreach case mid hi lo
       if vgt < 0
         let margin = vds - $kt4_mv
       end
+      if margin < worst
+        let worst = margin
+      end
       echo -n $device
       echo _vds_mv = $&vds
       echo -n $device
@@ -203,6 +244,8 @@ foreach case mid hi lo
       echo -n $device
       echo _margin_mv = $&margin
     end
+    echo -n worst_margin$tag
+    echo _mv = $&worst
   end
 end
 .endc

@@ -48,19 +48,22 @@ def read_summary(path, benches, corners):
     return runs
 
 
-def add_logged(runs, folder):
+def add_logged(runs, folders):
     """Figures that the summary line cut short, from each run's own logs (run.log, post.log)."""
+    if isinstance(folders, str):
+        folders = [folders]
     for (bench, corner), figures in runs.items():
         if "failed" in figures:
             continue
-        for name in ("run.log", "post.log"):
-            path = os.path.join(folder, bench, corner, name)
-            if not os.path.exists(path):
-                continue
-            for line in open(path):
-                logged = LOGGED.match(line.strip())
-                if logged:
-                    figures.setdefault(logged["name"], logged["value"])
+        for folder in folders:
+            for name in ("run.log", "post.log"):
+                path = os.path.join(folder, bench, corner, name)
+                if not os.path.exists(path):
+                    continue
+                for line in open(path):
+                    logged = LOGGED.match(line.strip())
+                    if logged:
+                        figures.setdefault(logged["name"], logged["value"])
 
 
 def read_rows(path):
@@ -89,13 +92,15 @@ def judge(value, low, high):
     return "met"
 
 
-def table(runs, rows, benches, corners, run_name, corner_table=()):
+def table(runs, rows, benches, corners, run_name, corner_table=(), schematic=()):
     lines = [
         "# Corner crossings",
         "",
         "Each block's bench was run once, outside CI, at the corners that the supply and temperature ranges allow "
         "beyond the three signed-off ones, and with the passives against the transistors. "
-        f"All figures are from the schematic, run {run_name}, written by crossings/table.py.",
+        f"The figures come from run {run_name}, with the core extracted"
+        + (f" except for {', '.join(schematic)}, which ran on the schematic" if schematic else "")
+        + ". The tables are written by crossings/table.py.",
         "",
         "| Corner | Process | Supply | Temperature | Resistors | Capacitors |",
         "|---|---|---|---|---|---|",
@@ -152,7 +157,9 @@ def main():
     parser.add_argument("summary")
     parser.add_argument("--limits", default="signoff/gwalock.limits.toml")
     parser.add_argument("--config", default="crossings/gwalock_crossings.toml")
-    parser.add_argument("--runs", help="signoff's run folders (OUT/spec), for figures the summary cut short")
+    parser.add_argument("--runs", action="append", default=[],
+                        help="a run folder of signoff (OUT/spec), for figures the summary cut short; may be repeated")
+    parser.add_argument("--schematic", default="", help="benches that ran on the schematic")
     parser.add_argument("--benches", required=True)
     parser.add_argument("--corners", required=True)
     parser.add_argument("--run", required=True, help="name of the run, for the text")
@@ -167,7 +174,8 @@ def main():
         add_logged(runs, args.runs)
     with open(args.config, "rb") as handle:
         corner_table = tomllib.load(handle)["corner"]
-    text, _ = table(runs, read_rows(args.limits), benches, corners, args.run, corner_table)
+    schematic = [name for name in args.schematic.split(",") if name]
+    text, _ = table(runs, read_rows(args.limits), benches, corners, args.run, corner_table, schematic)
     sys.stdout.write(text)
 
 

@@ -70,3 +70,18 @@ def test_cut_summary_filled_from_run_log(tmp_path):
     table.add_logged(runs, str(tmp_path / "runs"))
     assert runs[("tia_loop", "slow_cold_high")]["gbw_mhz"] == "7.1"
     assert "gbw_mhz" not in runs[("tia_loop", "fast_hot_low")]
+
+
+def test_logs_read_from_every_run_folder(tmp_path):
+    path = tmp_path / "summary.txt"
+    path.write_text("tia_loop slow_cold_high: pm_deg=61.2 and 1 more\nheadroom slow_cold_high: margin_mv=20 and 1 more\n")
+    for folder, bench, line in (("runs", "tia_loop", "gbw_mhz = 7.1\n"), ("schematic", "headroom", "worst = 3\n")):
+        log = tmp_path / folder / bench / "slow_cold_high"
+        log.mkdir(parents=True)
+        (log / "run.log").write_text(line)
+    runs = table.read_summary(str(path), ["tia_loop", "headroom"], ["slow_cold_high"])
+    table.add_logged(runs, [str(tmp_path / "runs"), str(tmp_path / "schematic")])
+    assert runs[("tia_loop", "slow_cold_high")]["gbw_mhz"] == "7.1"
+    assert runs[("headroom", "slow_cold_high")]["worst"] == "3"
+    text, _ = table.table(runs, {}, ["tia_loop", "headroom"], ["slow_cold_high"], "test", schematic=["headroom"])
+    assert "except for headroom, which ran on the schematic" in text
