@@ -8,14 +8,15 @@ OUTPUT = globals().get("output") or os.path.join(ROOT, "build", "gds", "gwalock_
 
 # one path's rows, from the bottom upwards. A name given k times is drawn as k parallel
 # units of w/k, and "-" is a dummy of the size of its nearest unit, tied to the row's rail.
-# ta and tb share a centroid over the mirror's three rows, and la and lb over the loads' two.
+# nb, ta and tb share a centroid over the mirror's three rows, and so do tc1 and tc2. The cmfb
+# tails take the rows' ends in place of dummies, since their ratio only sets the common mode.
 # The cascode is drawn in units of 4u, because narrower ones shortened the integrators' hold time.
 GROUPS = [
     ("ladder", [["ra", "rb", "rc", "rd"]]),
     ("nmos", [
-        ["-", "-", "-", "tb", "nb", "ta", "-", "-", "-", "ft"],
-        ["-", "tb", "nb", "tb", "nb", "ta", "nb", "ta", "-"],
-        ["-", "ta", "ta", "tc1", "nb", "tc2", "tb", "tb", "-"],
+        ["tc2", "tc1", "tb", "nb", "ta", "tc2", "tb", "ta", "tc1"],
+        ["tc2", "ta", "tc1", "nb", "nb", "nb", "tc1", "tb", "tc2"],
+        ["-", "tb", "ta", "tc1", "tb", "nb", "ta", "tc2", "ft"],
         ["-", "ca", "cb", "ma", "mb", "mb", "ma", "cb", "ca", "-", "-", "c2", "c1", "c3", "c4", "-"],
         ["-", "qa", "qc", "qb", "qd", "qd", "qb", "qc", "qa", "-", "-", "ip1", "ip2", "-",
          "rn", "rn", "rn", "-", "sn", "-"],
@@ -23,8 +24,7 @@ GROUPS = [
     ("pmos", [
         ["-", "rp", "rp", "rp", "rp", "rp", "rp", "rp", "rp", "-", "-", "ka", "kc", "kd", "kb", "-",
          "-", "un", "up", "dp", "dn", "-", "-", "ir", "in1", "in2", "-"],
-        ["-", "la", "lb", "la", "pd", "lb", "la", "lb", "-"],
-        ["-", "lb", "sp", "la", "pm", "lb", "pb", "la", "-"],
+        ["-", "sp", "la", "pd", "lb", "pm", "pb", "-"],
     ]),
 ]
 

@@ -42,14 +42,16 @@ xqb outn lo_b da vss sg13_lv_nmos w=1u l=0.5u ng=1
 xqc outp lo da vss sg13_lv_nmos w=1u l=0.5u ng=1
 xqd outn lo db vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* pmos loads, five units of the cmfb diode
-xla outp pg vdd vdd sg13_lv_pmos w=10u l=8u ng=5
-xlb outn pg vdd vdd sg13_lv_pmos w=10u l=8u ng=5
+* pmos loads, one unit each, the size of the cmfb diode
+* five-unit loads put 1.1 pF on pg, whose pole at the diode's 0.05 uA fell near the cmfb loop's
+* 160 kHz crossing and left 46 deg of margin at ff_hot. At ratio 1 the diode carries the loads' current.
+xla outp pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+xlb outn pg vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 
 * cmfb: two pairs against vcm, diode in the vcm branch
-* tails one unit each, 0.05 uA, so the diode's 0.05 uA sets 0.25 uA in each load
-xtc1 sc1 nb foot vss sg13_lv_nmos w=2u l=8u ng=1
-xtc2 sc2 nb foot vss sg13_lv_nmos w=2u l=8u ng=1
+* tails five units each, 0.25 uA, so the diode carries the 0.25 uA of each load
+xtc1 sc1 nb foot vss sg13_lv_nmos w=10u l=8u ng=5
+xtc2 sc2 nb foot vss sg13_lv_nmos w=10u l=8u ng=5
 xc1 vdd outp sc1 vss sg13_lv_nmos w=1u l=2u ng=1
 xc2 cmo vcm sc1 vss sg13_lv_nmos w=1u l=2u ng=1
 xc3 vdd outn sc2 vss sg13_lv_nmos w=1u l=2u ng=1
