@@ -1,7 +1,7 @@
-cmfb loop: common-mode loop gain of one path with the integrator reset closed
+cmfb loop: common-mode loop gain of the i path on the core, with the integrator resets closed
 .include ../spice/gwalock_core.spice
 
-* supplies and bias
+* supplies and bias, each multiplier fed as in the channel
 vdd vdd 0 {vdd}
 vss vss 0 0
 vr vr 0 0.6
@@ -9,7 +9,8 @@ rr vr vref 10k
 rt vr vtia 10k
 vc vc 0 {0.6*vdd}
 rc vc vcm 10k
-ib ib 0 0.2u
+ii ib_mi 0 0.2u
+iq ib_mq 0 0.2u
 is1 vdd vstn 80n
 xdn vstn vstn vss vss sg13_lv_nmos w=2u l=8u ng=1
 is2 vstp vss 80n
@@ -21,19 +22,21 @@ vlob lob 0 {vdd}
 vz z 0 0
 vzb zb 0 {vdd}
 
-* loop broken between the cmfb diode and the load gates, with a series voltage and a shunt current injection
-* the voltage injection alone reads about 20 deg too much margin at ff_hot, because the load gates' current
-* returns through it into the diode
-xm vref vtia lo lob ib vcm cmo pg outp outn vdd vss gwalock_mult
-vmy cmo ny dc 0
+* the i loop broken between its cmfb diode and load gate ports, with a series voltage and a shunt current
+* injection. The voltage injection alone reads about 20 deg too much margin at ff_hot, because the load
+* gates' current returns through it into the diode. The q loop stays closed.
+vmy cmo_i ny dc 0
 vinj nx ny dc 0 ac 1
 iinj 0 ny dc 0 ac 0
-vmx nx pg dc 0
-xi outp outn z zb z zb z zb zb z vstn vstp intp intn vdd vss gwalock_integ
+vmx nx pg_i dc 0
+xc vref vtia ib_mi ib_mq vcm cmo_i pg_i pg_q pg_q vstn vstp lo lob lo lob z zb
++ z zb z zb z zb z zb zb z intp intn intp_q intn_q vdd vss gwalock_core
 
 * comparator inputs
 cl1 intp 0 40f
 cl2 intn 0 40f
+cl3 intp_q 0 40f
+cl4 intn_q 0 40f
 
 .option method=gear reltol=1e-4
 .control

@@ -42,7 +42,7 @@ rd8 lob lobd 1k
 rd9 ch chd 1k
 rd10 chb chbd 1k
 
-xc vref vtia ib_mi ib_mq vcm vstn vstp lod lobd lod lobd chd chbd
+xc vref vtia ib_mi ib_mq vcm pg_i pg_i pg_q pg_q vstn vstp lod lobd lod lobd chd chbd
 + upd upbd dnd dnbd upd upbd dnd dnbd rsd rsbd ip_i in_i ip_q in_q vdd vss gwalock_core
 
 * comparator input loads

@@ -46,7 +46,7 @@ imi ib_mi 0 200n
 imq ib_mq 0 200n
 rstn vstn 0 10k
 rstp vstp vdd 10k
-xcore vref vtia ib_mi ib_mq vcm vstn vstp lo_i lo_i_b lo_q lo_q_b chop chop_b
+xcore vref vtia ib_mi ib_mq vcm pg_i pg_i pg_q pg_q vstn vstp lo_i lo_i_b lo_q lo_q_b chop chop_b
 + up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b intp_i intn_i intp_q intn_q vdd vss
 + gwalock_core
 

@@ -41,7 +41,7 @@ rd4 dnb dnbd 1k
 rd5 rs rsd 1k
 rd6 rsb rsbd 1k
 
-xc vref vtia ib_mi ib_mq vcm vstn vstp lo lob lo lob ch chb
+xc vref vtia ib_mi ib_mq vcm pg_i pg_i pg_q pg_q vstn vstp lo lob lo lob ch chb
 + upd upbd dnd dnbd upd upbd dnd dnbd rsd rsbd ip_i in_i ip_q in_q vdd vss gwalock_core
 
 * comparator input loads

@@ -31,6 +31,11 @@ GROUPS = [
 # the multiplier and integrator of each path in spice/gwalock_core.spice; q is drawn as i mirrored
 PATHS = {"i": ("xmi", "xii"), "q": ("xmq", "xiq")}
 
+# the cmfb diode and the load gates of path i, ports that the level above joins. Their spines run
+# between the rails beside the step bias, away from every clock. A riser joins their rows, and only
+# the top row reaches the spine, to keep the node short.
+CMFB = ["cmo_i", "pg_i"]
+
 # the step sources' gate lines, whose spines run between the rails and away from every clock
 QUIET = ["vstn", "vstp"]
 
@@ -383,7 +388,8 @@ def build():
     # an inner net of several rows climbs on metal3 over the devices, at the free stub of its own
     # that needs the least track; where none is free, it gets a spine
     risers, taken = {}, []
-    inner_nets = [net for net in spans if len(spans[net]) > 1 and net not in ports_i and net not in cap_nets]
+    inner_nets = [net for net in spans if len(spans[net]) > 1 and (net not in ports_i or net in CMFB)
+                  and net not in cap_nets]
     for net in sorted(inner_nets, key=lambda net: min(ty for ty, _ in spans[net]) - max(ty for ty, _ in spans[net])):
         low, high = min(ty for ty, _ in spans[net]) - 150, max(ty for ty, _ in spans[net]) + 150
 
@@ -395,7 +401,8 @@ def build():
                 risers[net] = x
                 taken.append((x, low, high))
                 break
-    spined = [net for net in ["vss", *QUIET, "vdd"] + shared + ports_i + sorted(inner_nets) if net not in risers]
+    spined = [net for net in ["vss", *QUIET, *CMFB, "vdd"] + shared + ports_i + sorted(inner_nets)
+              if net not in risers or net in CMFB]
     spined = list(dict.fromkeys(spined))
 
     # spines from the centre line outwards, then the rings and devices
@@ -406,6 +413,9 @@ def build():
         edge += width + SPINE_SPACE
     shift = edge + 1000 + RING + RING_MARGIN
     risers = {net: x + shift for net, x in risers.items()}
+
+    def spine_track(net):
+        return max(ty for ty, _ in spans[net])
 
     top_layout = layout.create_cell("gwalock_core")
     path_cell = layout.create_cell("gwalock_core_path")
@@ -428,12 +438,15 @@ def build():
             sheet.square(VIA1, tx + shift, track_y[net], 190)
         for net, ty in track_y.items():
             xs = [tx + shift for tx, _, other in row["terminals"] if other == net]
-            xs += [spine_x[net]] if net in spine_x else [risers[net]] if net in risers else []
+            ends = [risers[net]] if net in risers else []
+            if net in spine_x and (net not in risers or ty == spine_track(net)):
+                ends.append(spine_x[net])
+            xs += ends
             pad = max(150, (800 - max(xs) + min(xs)) // 2)
             sheet.box(METAL2, min(xs) - pad, ty - 100, max(xs) + pad, ty + 100)
             tracks.setdefault(net, []).append(ty)
-            if net in spine_x or net in risers:
-                sheet.square(VIA2, spine_x.get(net, risers.get(net)), ty, 190)
+            for x in ends:
+                sheet.square(VIA2, x, ty, 190)
     for net, x in risers.items():
         sheet.box(METAL3, x - 100, min(tracks[net]) - 150, x + 100, max(tracks[net]) + 150)
 
@@ -477,7 +490,7 @@ def build():
         raise LayoutError("the vss spines reach the capacitors' plates nowhere free")
     for net in spined:
         width = SPINE_WIDTH.get(net, 200)
-        low = min(tracks[net] + [jumper_y.get(net, path_top)]) - 300
+        low = min(([spine_track(net)] if net in risers else tracks[net]) + [jumper_y.get(net, path_top)]) - 300
         high = max(tracks[net]) + 150
         if net in ports_i:
             high = max(high, path_top - 500)

@@ -20,8 +20,8 @@ xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp 
 * transimpedance stage, output joined to the feedback network
 xtia elec vref vclamp vtia vtia ib_tia clamp clamp_b vdd vss gwalock_tia
 
-* multipliers and integrators
-xcore vref vtia ib_mi ib_mq vcm vstn vstp lo_i lo_i_b lo_q lo_q_b chop chop_b
+* multipliers and integrators, each cmfb diode joined to its load gates
+xcore vref vtia ib_mi ib_mq vcm pg_i pg_i pg_q pg_q vstn vstp lo_i lo_i_b lo_q lo_q_b chop chop_b
 + up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b intp_i intn_i intp_q intn_q vdd vss
 + gwalock_core
 
