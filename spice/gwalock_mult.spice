@@ -1,6 +1,6 @@
 * degenerated subthreshold gilbert multiplier with cmfb
 * inp = vref, inn = vtia; lo = 0 steers the inn device to outp
-* cmo is the cmfb diode, pg the load gates; the core ties them together
+* cmo is the cmfb diode, pg the load gates; the analog top ties them together
 
 .subckt gwalock_mult inp inn lo lo_b ib vcm cmo pg outp outn vdd vss
 

@@ -123,6 +123,6 @@ layout/gwalock_core.py draws the core from the netlists' sizes and one placement
 - KLayout's -r ignores SystemExit and exits with 0, so a table error passed silently. The script raises its own exception instead.
 
 ## CMFB phase margin lost with the unit mirrors
-With the multiplier's loads built of five 2u/8u units, cmfb_loop read 49.3 deg at tt, 54.7 at ss_cold and 46.2 at ff_hot against 73.5 deg at tt before. The loads put about 1.1 pF on the load gates, and the CMFB diode at 0.05 uA placed their pole near the loop's 160 kHz crossing. These figures came from the schematic multiplier and integrator: cmfb_loop instantiated gwalock_mult and gwalock_integ, so the drawn core never entered it, although the README had called them extracted.
+With the multiplier's loads built of five 2u/8u units, cmfb_loop read 49.3 deg at tt, 54.7 at ss_cold and 46.2 at ff_hot against 73.5 deg at tt before. The loads put about 1.1 pF on the load gates, and the CMFB diode at 0.05 uA placed their pole near the loop's 160 kHz crossing. These figures came from the schematic multiplier and integrator: cmfb_loop instantiated gwalock_mult and gwalock_integ, so the drawn core never entered it, although the README had called them extracted. The core also joined each CMFB diode to its load gates inside, which left the extracted netlist no point to break the loop. The core now brings cmo and pg of each path out as separate ports, the analog top joins them, and cmfb_loop breaks the I loop between them on the extracted core.
 
-Fix: the CMFB runs at ratio 1. The loads and the diode are one unit each and the CMFB tails five units (0.25 uA each), so the diode carries the loads' current and their pole moves up by its gm. cmfb_loop then reads 86.5, 90.6 and 84.5 deg at tt, ss_cold and ff_hot on the schematic (signoff sim), and 84.0 deg at ff_hot in a copy of the deck with the layout's extracted wire capacitance added to the multiplier's nets. A five-unit diode with the five-unit loads kept read 77.9 deg at tt and was not taken, since it needs twelve more units. The supply rises by about 0.9 uA and the core shrinks to 13,961 um2, one pMOS row fewer. The one-unit loads match about 2.2 times worse, and iq_gain reads offset currents up to 6.5 nA over ten samples at tt; the output chopper removes them over a frame, but they take step-rate headroom. The first layout table for this change, with a fourth mirror row, broke the capacitor tracks (LVS) and the latch-up tap spacing (DRC LU.b); the table kept puts the 25 mirror units in the three existing rows with the centroids of nb, ta and tb at the array centre.
+Fix: the CMFB runs at ratio 1. The loads and the diode are one unit each and the CMFB tails five units (0.25 uA each), so the diode carries the loads' current and their pole moves up by its gm. cmfb_loop then reads 85.7, 89.8 and 83.8 deg at tt, ss_cold and ff_hot on the extracted core (signoff sim, unity gain near 170 kHz), against 86.5 deg at tt on the schematic. Running both cmo rows straight to their spine first put 44 fF on cmo_i, 13 fF of it to vcm; a riser over the devices joins the two rows, so that only one reaches the spine, and brings it to 25 fF with 3 fF to vcm. A five-unit diode with the five-unit loads kept read 77.9 deg at tt and was not taken, since it needs twelve more units. The supply rises by about 0.9 uA and the core becomes 198.4 by 70.8 um (14,045 um2), one pMOS row fewer. The one-unit loads match about 2.2 times worse, and iq_gain reads offset currents up to 6.5 nA over ten samples at tt; the output chopper removes them over a frame, but they take step-rate headroom. The first layout table for this change, with a fourth mirror row, broke the capacitor tracks (LVS) and the latch-up tap spacing (DRC LU.b); the table kept puts the 25 mirror units in the three existing rows with the centroids of nb, ta and tb at the array centre.
