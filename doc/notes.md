@@ -65,6 +65,8 @@ signoff sim channel at tt reads 76 counts for the calibration resistor and 38 an
 ## Integrator swing beyond the plan
 The same run shows the integrator nodes between 0.54 and 0.83 V at tt (0.62 to 0.92 V at ff_hot), about +/-130 mV around their mean against +/-100 mV planned. A decision taken at a falling edge moves charge only during the next full clock, so at full scale the differential reaches the threshold plus nearly two clocks of signal before a step lands. It is listed in signoff/pending (integrator-swing) with the headroom table.
 
+The headroom bench also holds the I integrator at 260 mV differential, the largest swing seen in the channel, with a full-scale input of each sign (signoff sim, schematic). With the input that drives the integrator the way it swings (the case that the channel reaches), every device that must saturate keeps a positive margin at ff_hot, the least being the self-cascode's top device xcb at 30 mV. At ss_cold xcb is 85 mV below its vdsat and the CMFB pair device xc2 keeps 13 mV, and the common mode falls 13 mV below its centred value. This is the gain cliff met earlier at ss_cold, reached only in the calibration frame's largest swings. The channel at ss_cold still reads 2.85 % with the ratio-1 CMFB (signoff sim, extracted core), and the row stays in signoff/pending (integrator-swing).
+
 ## Transient runs stopped with 'timestep too small'
 The whole channel stopped with 'timestep too small' at some clock edges, at ss_cold, ff_hot and in two of the four mismatch samples, while tt ran through. Each case repeats exactly, so every experiment below was a copy of the signoff deck of one failing run, started by hand. Two kinds of stop were seen.
 
@@ -76,6 +78,8 @@ Two more things were seen on the way. With a clock that has no breakpoints (a si
 Fix: the channel bench pauses and resumes 1.5 ns before every rising clock edge, with a zero-load pulse source placing a breakpoint there, and steps at most 25 ns. The d_cosim output delay stays at 10 ns, about a register and buffer at the slow corner. The comparator, driver and bias blocks got 1 fF of diffusion and wire on their internal series nodes. On copies of the seven channel runs of the sign-off (three corners and four samples), the pauses alone left one stop in the six runs tried, the pauses with the capacitors one in seven, the 25 ns step alone one in seven (ff_hot at 505.0 us), and all three together none. A 50 ns step with the pauses and capacitors left two in seven. The sign-off run of .ci/run in a fresh clone then ran all seven through. The 25 ns step makes the run at tt about 90 s longer (372 s against 283 s in two batches of seven runs side by side). Alone on one thread the run at tt took 359 s of ngspice (360 s for `make channel` with its set-up), just inside the 6 minutes allowed.
 
 On the extracted core the stops came back. Of eleven channel runs with the pauses (three corners, four samples at tt and four forced-offset runs), three stopped 10 to 15 ns after a falling clock edge while a comparator's latch flipped, at 46.3 us (ss_cold), 318.8 us (tt, sample 1) and 446.3 us (ss_cold, +1.5 mV), and the ss_cold run of an earlier batch failed its operating point outright (gmin and source stepping both failed). Copies of the failing decks ran through with each of: xtrtol at its default, xtrtol=2, gear with xtrtol=3, and pauses before the falling edges as well, and a fourth copy with the falling-edge pauses stopped at 36.3 us. Since any change moved the stops, none of these is shown to cure them. The bench now keeps xtrtol at its default, which is the tighter setting, and ramps the supply up from 0 V over 0.5 us, so that the operating point is trivial. Its first frame still starts at 26.25 us, after ready.
+
+After the CMFB moved to ratio 1 and the core's cmo and pg became separate ports, the runs at tt, at ss_cold (with both forced offsets and four mismatch samples at ss) and at ff_hot with -1.5 mV ran through, while ff_hot stopped at 201.27 us and ff_hot with +1.5 mV at 123.77 us, each 15 ns after a falling clock edge (signoff sim, extracted core). A copy of both decks that fed the comparators' outputs to the logic's adc_bridge through a unity buffer and a 10 ns RC, so that the bridge's threshold crossing came after the regeneration, ran the first past 767 us and stopped the second at 648.77 us, again 15 ns after a falling edge. The bridge's input is therefore not the cause, which agrees with the earlier copy whose logic was replayed by PWL sources. The rows fed by these runs are listed in signoff/pending.
 
 ## XSPICE slows the channel bench
 With a d_cosim instance present, ngspice cuts trtol to 1, and the channel bench took 6 to 8 minutes at tt. xtrtol=3 brought it to about 4.5 minutes and moved one count by one, and was used until the core was drawn (see the stops above). xtrtol=7 let the Icarus shim see time run backwards after a rejected step, and the run hung.
