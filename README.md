@@ -15,34 +15,33 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 ## Results
 
-The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 74.2 um, 14,715 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Every figure below comes from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone of commit 437665d on 2026-12-23. A missed row is also listed in signoff/pending with its reason.
+The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 70.8 um, 14,045 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml that instantiates it; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Every figure below comes from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone of commit 8d55f76 on 2026-12-23 (SIGNOFF OPEN, 1019 s). A missed row, and a row whose run stopped, is also listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Real-part admittance error (function_tt, function, real_error) | at most 5 % | 1.53 % | 0.56 % | 1.39 % | extracted core, signoff run |
-| Admittance phase error | at most 3 deg | 0.28 deg | 0.52 deg | 0.63 deg | extracted core, signoff run |
-| Real-part error, 4 mismatch samples at tt | at most 5 % | 0.80, 0.80, 0.29 and 0.83 % | | | extracted core, signoff run |
-| Phase error, 4 mismatch samples at tt | at most 3 deg | 0.41, 0.35, 0.28 and 0.36 deg | | | extracted core, signoff run |
-| Input-referred noise at 10 kHz | at most 1 pA/rtHz | 0.61 | 0.56 | 0.72 | .noise, extracted core, signoff run |
+| Real-part admittance error (function_tt, function, real_error) | at most 5 % | 2.80 % | 2.85 % | no figure (run stopped) | extracted core, signoff run |
+| Admittance phase error | at most 3 deg | 0.29 deg | 0.10 deg | no figure (run stopped) | extracted core, signoff run |
+| Real-part error, 4 mismatch samples at tt | at most 5 % | samples 1 and 2 stopped, 2.66 and 1.50 % | | | extracted core, signoff run |
+| Phase error, 4 mismatch samples at tt | at most 3 deg | samples 1 and 2 stopped, 0.88 and 1.05 deg | | | extracted core, signoff run |
+| Input-referred noise at 10 kHz | at most 1 pA/rtHz | 0.60 | 0.55 | 0.70 | .noise, extracted core, signoff run |
 | TIA phase margin with the sensor | at least 55 deg | 99.4 | 105.0 | 86.2 | schematic, signoff run |
 | TIA phase margin with the calibration resistor | | 77.9 | 84.2 | 65.9 | schematic, signoff run |
 | OTA DC gain and GBW with Rf and the sensor | | 102.5 dB, 9.96 MHz | 102.6 dB, 9.19 MHz | 95.9 dB, 9.40 MHz | schematic, signoff run |
-| Integrator common-mode loop phase margin | at least 55 deg | 49.3 (missed) | 54.7 (missed) | 46.2 (missed) | extracted core, signoff run |
-| Integrator hold time constant (integrator_hold, own row) | at least 130 us | 225.7 | 300.7 | 179.1 | extracted core, signoff run |
-| Supply current while converting | at most 25 uA | 15.06 uA | | | extracted core, signoff run |
-| Power-down current | at most 20 nA | | | 73.4 nA (missed) | extracted core, signoff run |
+| Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.8 | 83.8 | extracted core, loop broken between the core's cmo_i and pg_i, signoff run |
+| Integrator hold time constant (integrator_hold, own row) | at least 130 us | 214.5 | 279.8 | 169.2 | extracted core, signoff run |
+| Supply current while converting | at most 25 uA | 15.97 uA | | | extracted core, signoff run |
+| Power-down current | at most 20 nA | | | 60.0 nA (missed) | extracted core, signoff run |
 | Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | extracted core, signoff run |
-| TIA output at ready against its settled swing | at most 1 % | 0.19 % | 0.19 % | 0.04 % | extracted core, signoff run |
+| TIA output at ready against its settled swing | at most 1 % | 0.16 % | 0.21 % | 0.11 % | extracted core, signoff run |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.39 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
-| Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 129.2 | 116.3 | 141.3 | extracted core, signoff run of core.toml |
-| Counts: calibration resistor, sensor I and Q | | 82, 41, 38 | 88, 45, 40 | 72, 35, 34 | extracted core, signoff run |
+| Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 130.3 | 117.1 | 142.8 | extracted core, signoff run of core.toml in the same CI run (SIGNOFF PASS) |
+| Counts: calibration resistor, sensor I and Q | | 81, 41, 38 | 88, 46, 40 | no figure | extracted core, signoff run |
+| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | 2.85 and 1.76 % | 1.51 % and no figure (run stopped) | extracted core, signoff run |
+| Phase error with 1.5 mV forced at elec (offset_phase_error, own row) | at most 3 deg | | 0.10 and 0.83 deg | 0.20 deg and no figure (run stopped) | extracted core, signoff run |
+| I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.007 to 3.67 % | | | extracted core, signoff run |
 
-| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | 0.56 and 2.90 % | no figure (run stopped) and 1.39 % | extracted core, signoff run |
-| Phase error with 1.5 mV forced at elec (offset_phase_error, own row) | at most 3 deg | | 0.52 and 0.82 deg | no figure (run stopped) and 0.63 deg | extracted core, signoff run |
-| I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.25 to 5.49 % | | | extracted core, signoff run |
-
-At tt the calibration resistor counts 82 and the sensor 41 and 38, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part, so the figures at the three corners are within a count of each other. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI.
+The stopped channel runs end with 'timestep too small' 15 ns after a falling clock edge while the comparators' latches flip (doc/notes.md). At tt the calibration resistor counts 82 and the sensor 41 and 38, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part, so the figures at tt and ss_cold are within a count of each other. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI.
 
 Supply current is taken over the sensor frame with the step reference included. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis.
 
