@@ -35,7 +35,9 @@ xdc vcn vcn vbn vss sg13_lv_nmos w=4u l=1u ng=1
 xdn vbn vbn vss vss sg13_lv_nmos w=1u l=8u ng=1
 
 * output stage, 4 uA; l=1u holds its power-down leakage near 1 nA at ff_hot
-xpo out o1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* the header stacks a second off device on it in power-down, which takes that to about 0.3 nA
+xph so clamp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xpo out o1 so vdd sg13_lv_pmos w=20u l=1u ng=4
 xno out vbn vss vss sg13_lv_nmos w=8u l=8u ng=8
 
 * miller compensation, 0.7 pF for 9 to 10 MHz
@@ -44,11 +46,13 @@ xrz o1 cz vss rhigh w=0.5e-6 l=17.5e-6 b=0
 xcc cz out cap_cmim w=21.6e-6 l=21.6e-6
 
 * power-down: pmos gates to vdd, nmos gates to vss
-xsa ib clamp_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xsb o1 clamp_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xsc vl clamp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xsd vcn clamp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xse vbn clamp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* small gates, since clamp and clamp_b stay at the rails in power-down and a 1u/0.5u nmos
+* draws 2.3 nA of gate leakage there at ff_hot
+xsa ib clamp_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xsb o1 clamp_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xsc vl clamp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsd vcn clamp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xse vbn clamp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * wire loads
 cw1 fl vss 10f
@@ -56,5 +60,6 @@ cw2 fr vss 10f
 cw3 o1 vss 10f
 cw4 out vss 20f
 cw5 ib vss 10f
+cw6 so vss 5f
 
 .ends gwalock_ota
