@@ -8,8 +8,10 @@ xpb pb pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
 * core nmos, one unit against eight in weak inversion
 * pd switches are minimum length: the halo makes them leak far less than long devices
-* the eight sit behind one, since off they leak 60 nA at ff_hot
-xfs pb pd_b nd vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* the eight sit behind one, since off they leak 60 nA at ff_hot; that switch is a stack of two,
+* because pb rests at vdd in power-down
+xfs pb pd_b nfs vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfs2 nfs pd_b nd vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xna nb nb vss vss sg13_lv_nmos w=4u l=4u ng=1
 xnb1 nd nb ns vss sg13_lv_nmos w=4u l=4u ng=1
 xnb2 nd nb ns vss sg13_lv_nmos w=4u l=4u ng=1
@@ -48,10 +50,18 @@ xpm nm pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 xnm nm nm vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 xdm nm pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* output sinks, 0.2 uA a unit, each pin behind a pd switch to stack the leakage
-xwt ib_tia pd_b ot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xwi ib_mi pd_b oi vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xwq ib_mq pd_b oq vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* multiplier bias pins to vdd in power-down, where their sinks are open, so the core's mirrors stay off
+xui ib_mi pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xuq ib_mq pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+
+* output sinks, 0.2 uA a unit, each pin behind two pd switches to stack the leakage, since the
+* pins rest at vdd in power-down
+xwt ib_tia pd_b wt vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwt2 wt pd_b ot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwi ib_mi pd_b wi vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwi2 wi pd_b oi vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwq ib_mq pd_b wq vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwq2 wq pd_b oq vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xot1 ot nm vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 xot2 ot nm vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 xot3 ot nm vss vss sg13_lv_nmos w=0.5u l=16u ng=1
@@ -68,7 +78,8 @@ xiz vstn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * pmos step reference, a copy of istep
 xcn vstp vstn ncs vss sg13_lv_nmos w=2u l=8u ng=1
-xcs ncs pd_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xcs ncs pd_b ncs2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xcs2 ncs2 pd_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcp vstp vstp vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 xcz vstp pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
@@ -114,5 +125,10 @@ cw12 nis vss 1f
 cw13 ot vss 1f
 cw14 oi vss 1f
 cw15 oq vss 1f
+cw16 nfs vss 1f
+cw17 ncs2 vss 1f
+cw18 wt vss 1f
+cw19 wi vss 1f
+cw20 wq vss 1f
 
 .ends gwalock_bias
