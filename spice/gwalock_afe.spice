@@ -25,6 +25,21 @@ xcore vref vtia ib_mi ib_mq vcm pg_i pg_i pg_q pg_q vstn vstp lo_i lo_i_b lo_q l
 + up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b intp_i intn_i intp_q intn_q vdd vss
 + gwalock_core
 
+* power-down holds of the core: load gates to vdd, so the multiplier loads and their cmfb diodes are off,
+* and integrator nodes to vss, so the closed step switches leave the sinks no drain voltage and the
+* cmfb followers and comparator pairs see their gates low; two stacked devices on each integrator node
+* for the leakage while awake
+xpgi pg_i pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xpgq pg_q pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xdip1 intp_i pd nip_i vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdip2 nip_i pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdin1 intn_i pd nin_i vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdin2 nin_i pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdqp1 intp_q pd nip_q vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdqp2 nip_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdqn1 intn_q pd nin_q vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdqn2 nin_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * threshold comparators, the lower ones with swapped inputs
 xchi intp_i intn_i vthp vthn clkc hi_i hib_i vdd vss gwalock_cmp
 xcli intn_i intp_i vthp vthn clkc lo_i_cmp lob_i vdd vss gwalock_cmp
@@ -36,5 +51,9 @@ cw1 vthp vss 20f
 cw2 vthn vss 20f
 cw3 clkc vss 20f
 cw4 vcm vss 10f
+cw5 nip_i vss 1f
+cw6 nin_i vss 1f
+cw7 nip_q vss 1f
+cw8 nin_q vss 1f
 
 .ends gwalock_afe
