@@ -30,7 +30,7 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 70
 | Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.8 | 83.8 | extracted core, loop broken between the core's cmo_i and pg_i, signoff run |
 | Integrator hold time constant (integrator_hold, own row) | at least 130 us | 214.5 | 279.8 | 169.2 | extracted core, signoff run |
 | Supply current while converting | at most 25 uA | 15.97 uA | | | extracted core, signoff run |
-| Power-down current | at most 20 nA | | | 60.0 nA (missed) | extracted core, signoff run |
+| Power-down current | at most 20 nA | 2.43 nA | 1.20 nA | 18.5 nA | extracted core, signoff sim of d4bea7f |
 | Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | extracted core, signoff run |
 | TIA output at ready against its settled swing | at most 1 % | 0.16 % | 0.21 % | 0.11 % | extracted core, signoff run |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.39 | 0 | schematic, signoff run |

@@ -103,9 +103,44 @@ benches/drv_pulse.spice at ss_cold: the 86 ns one-shot left 69 mV of a 149 mV in
 - tia_loop had no electrode load. With the 2 pF that the other benches carry, pm_cal_deg at ff_hot reads 66 deg, against 62 deg without it (FC-3).
 - The wakeup and powerdown benches saved neither vdd nor pdin, so every measure that used them failed. The wakeup bench also released pd exactly on a clock edge, a race that gave the fastest case; pd now falls 50 ns after an edge.
 
-## Power-down current over the limit at ff_hot
-The powerdown bench (signoff run, schematic) reads 67.6 nA at ff_hot against 20 nA. Splitting the supplies in a copy of the analog top gave comparators 25 nA (the SR latch's series PMOS with their minimum-length NMOS off, and the precharge devices), drivers 22 nA (mostly the clamp driver's PMOS and the step drivers' PMOS), core 17 nA (in each integrator both idle pull-ups are closed in power-down, so the step sink has 1.32 V across it), TIA 2.5 nA and bias 1.2 nA. Not fixed yet: the next steps are to open one idle pull-up of each step sink in power-down, and stack or lengthen the off devices of the drivers and latches. It is listed in signoff/pending.
-The core's share was not all step sinks: at ff_hot the sinks drew about 8.7 nA and the two multipliers about 7.2 nA (CMFB tails 4.4, loads 1.6, bias mirror 1.2). Fix in the core: rst, which the logic holds high in power-down, opens the sink's pull-up (xir), and a foot switch gated by vcm (xft), which the bias pulls to vss in power-down, opens every mirror device of the multiplier. During the 86 ns frame reset the sink node recovers in 2.8 ns at ss_cold. A split-supply copy of the powerdown deck then gave 3.84 nA for the core at ff_hot, mostly the load gates still rising and the bias's output-sink leakage mirrored through xpb and xpm. Foot widths of 2u and 0.3u and two stacked 1u devices gave 4.09, 3.67 and 3.69 nA.
+## Power-down current at ff_hot
+The powerdown bench read 60.0 nA at ff_hot against 20 nA (`signoff sim signoff/gwalock.toml powerdown --corner ff_hot --samples 0`, extracted core, before the changes below). A copy of that deck with a zero-volt source in the supply of every block instance of gwalock_afe, averaged over the bench's window (20 to 30 us after pd rises), and the device currents at the end of the window (`show` after the transient) gave the breakdown below. Two kinds of leakage dominate at ff_hot: the off current of long NMOS, which is several times that of a minimum-length device because of the halo (a 0.3u/8u device with its gate at vss leaks about 1 nA, a 1u/2u one about 5 nA), and the gate leakage of thin-oxide NMOS with vdd across the oxide, about 4 nA/um2 (a 1u/0.5u device draws 2.3 nA).
+
+| Block | Before (nA) | After (nA) | Leading devices before | Leading devices after |
+|---|---|---|---|---|
+| Comparators, four | 24.9 | 5.4 | latch PMOS xa1 off (2.2 each), the latch NMOS off (1.3 each), the tails xti and xtt through the pairs (1.9 each) | each: latch 0.29, the pairs' gate-drain leakage and the tail stacks 0.46, the output inverters' gates 0.31 |
+| Drivers | 24.9 | 3.7 | clamp driver feeding the TIA clamp NMOS gates (7.2), step drivers feeding the idle pull-downs' gates (1.56 each), lo_q toggling inside the window (about 6), about 0.3 for every other stage | pd and its gate loads 0.32, clkc 0.27, rst_b 0.22 |
+| Core (extracted) | 6.4 | 6.8 | CMFB followers xc1 and xc3 (0.9 each), bias mirror xpb and xpm (1.1) | CMFB followers (1.37 each) |
+| TIA | 2.5 | 1.1 | output stage xpo (1.5), clamp PMOS xsa | header xph (0.48) |
+| Bias | 1.2 | 1.2 | xdp, xrh, xcz | string header xrh (0.30), xdp (0.21) |
+| Load-gate pull-ups (analog top) | | 0.35 | | |
+| istep pin | 0.1 | 0.1 | | |
+| Total | 60.0 | 18.5 | | |
+
+The changes, each measured on the same split copy:
+- TIA: the power-down clamp NMOS xsc, xsd and xse became 0.15u/0.13u and xsa, xsb 0.3u/0.5u, which took 6.8 nA of gate leakage off the clamp driver (60.0 to 52.9 nA). A 10u/1u header xph, gated by clamp, stacks a second off device on the output stage (1.47 to 0.48 nA).
+- Drivers: lo and chop are held in power-down, with the quad open and the chopper passing inp to intp, so lo_q no longer toggles inside the window. Every stage whose output is high in power-down has two stacked NMOS, and a stage whose output is low there has a 0.5u PMOS where its edge is not timed. The step switches are all closed in power-down (up_b = dn_b = 0), which removes 1.2 nA of gate leakage from each of the core's idle pull-downs xip1 and xip2. rst is low in power-down.
+- Comparators: a 0.3u/0.13u foot under each 8u tail, the latch NMOS as stacks of two 0.15u devices, the latch PMOS xa1 and xb1 at 0.3u/0.5u and the output inverters' NMOS at 0.5u (24.9 to 5.4 nA for the four).
+- Bias: ib_mi and ib_mq are pulled to vdd, so the core's bias mirrors are off. The beta multiplier's pd switch, the output sinks' switches and the step reference's switch are stacks of two.
+- Analog top: pg_i and pg_q are pulled to vdd, which turns the multiplier loads and their CMFB diodes off. Each integrator node is held at vss by two stacked 0.15u/0.13u NMOS, so the closed step switches leave the sinks no drain voltage, and the comparators' pairs and the core's followers see low gates.
+
+The figures after the changes come from the same split applied to the ff_hot deck of `signoff sim signoff/gwalock.toml powerdown wakeup startup cmp_th drv_pulse tia_loop --corner tt,ss_cold,ff_hot --samples 0` on d4bea7f (extracted core), which reads 18.5 nA at ff_hot, 2.43 nA at tt and 1.20 nA at ss_cold (60.0, 9.15 and 5.70 nA before). The core's remaining 5.5 nA is its CMFB followers xc1 and xc3 (1u/2u), whose drains sit at vdd and whose gates and sources rest near 0.15 V. The core was not changed here. In a copy of that deck with a 2u/0.5u PMOS header on each multiplier's follower drains, gated by pg, the total was 14.1 nA (core 1.3 nA) with the awake current unchanged.
+
+The changes move a few awake figures of the same runs (before, from the same command on 01f64fb): the beta multiplier's stacked switch lowers the bias currents by under 1 % (startup ib_tia_ua 0.9997 to 0.9915 at tt), the stacked one-shot NMOS lengthen the frame reset (drv_pulse width_ns 61.9 to 69.3 ns at tt, 86.0 to 91.2 ns at ss_cold, 45.0 to 53.2 ns at ff_hot), the slower NOR pull-ups lengthen the slowest driven edge (edge_ns 4.51 to 5.37 ns at tt), and the smaller latch devices lengthen the comparator's decision (cmp_th latch_hi_ns 13.37 to 14.06 ns at tt) with the trip points unchanged.
+
+The core's own paths were opened earlier: a foot switch xft gated by vcm opens every mirror of each multiplier, and the sink's pull-up chain xir, xin1 and xin2 is open in power-down. The integrator's netlist says that rst opens it. With rst now low in power-down, up and dn (both high there) open it through xin1 and xin2.
+
+## Power-down: an open quad and chopper raised the core's leakage
+Opening both the quad (lo = lo_b = 0) and the output chopper (chop = chop_b = 1) in power-down left the multiplier outputs floating. They fell to about 0.47 V and the CMFB followers' sources fell further, so each follower leaked 2.4 nA instead of 0.9 nA (core 6.4 to 12.5 nA on the split copy). Fix: the chopper is held in one phase (chop = 0), which ties the outputs to the integrator nodes.
+
+## Power-down: closed step switches drained the integrators through the sinks
+Closing every step switch in power-down, to take the gate voltage off the idle pull-downs xip1 and xip2, joined the sink nodes to integrator nodes resting near 0.76 V. Each 2u/8u sink then leaked 3.3 nA with its gate at vss, and each stack of idle pull-downs another 1.1 nA (core 11.2 nA on the split copy). Fix: the analog top holds the integrator nodes at vss in power-down.
+
+## Power-down: gate leakage on lo and rst with the integrators at vss
+With the integrators held at vss, the quad held closed (lo = 1) and rst held high put the full supply across the gates of the quad and reset NMOS over a channel at vss, about 2 nA on each lo line and 1.6 nA on rst (split copy, 23.4 nA in all). Fix: the quad is open in power-down and rst is low there. The clamp still holds rst high after a pd release until the clamp itself is released.
+
+## Power-down: integrators start a wake-up from vss
+Holding the integrator nodes at vss in power-down leaves the CMFB to raise them after a pd release. In a copy of the ss_cold wakeup deck of the signoff run of d4bea7f, with the integrator nodes saved, the I integrator's common mode was still 120.5 mV below its value at 120 us when ready rose, against 6.7 mV in the same copy of the run on 01f64fb, where the nodes rested near 0.64 V through the bench's power-down. The wakeup rows do not see it, but a frame that starts at the first ref_i edge after ready would begin with the integrators low, where the multiplier's gain falls at ss_cold (see the headroom notes). Two mitigations were tried on copies. Tying each integrator node to vcm through a switch closed while clamped (vcm is vss in power-down) raised the power-down current to 19.6 nA at ff_hot. Two series PMOS per node from vcm, closed only between the pd release and the clamp release, kept 18.55 nA but left the common mode 117.7 mV low at ready, so the clamp phase is too short for vcm to pull 12 pF up through the string. Not fixed yet. It is listed in signoff/pending (powerdown-wakeup).
 
 ## Comparators kick the reference lines
 A copy of the ss_cold channel run with every node saved shows vthp, vthn and vcm moving together by about 50 mV at every clock edge: up by about 55 mV as the comparators start to precharge and down by about 45 mV as they start to evaluate, settling back in about 1.5 us. The eight threshold devices (6u/1u) couple the swing of their drains into the 1.5 pF holds, and vcm follows through the reference string. Between 500 and 542 us each line spans about 75 mV peak to peak, while their difference spans 63 to 79 mV (nominal 70 mV there), so the trip points move by several mV and the integrators' common-mode reference is disturbed at every clock. Not fixed yet: larger holds slow the wake-up, so the options are a lower-impedance string, a buffer, or smaller threshold devices with less offset margin. It is listed in signoff/pending (reference-kick).
