@@ -10,7 +10,7 @@ RTL := rtl/gwalock_ctrl.sv
 BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout channel test pytest signoff crossings clean-rtl
+.PHONY: all cosim logic layout channel test pytest signoff crossings stress clean-rtl
 
 all: cosim logic
 
@@ -77,6 +77,29 @@ crossings: cosim layout $(VENV)/ok
 		--corners $(CROSS_CORNERS) --runs build/crossings/runs/spec --runs build/crossings/schematic/spec \
 		--schematic $(CROSS_SCHEMATIC) --run "make crossings at $$(git describe --always --dirty)" \
 		> doc/corner_crossings.md
+
+# the channel's stop record, outside CI: the three corners with both forced offsets at the extreme two,
+# ten mismatch samples at tt under a second seed, and the crossing corners; about 80 minutes on 3 cores
+# a run that stops is recorded, not fatal, so the exit status of signoff sim is ignored here
+STRESS_JOBS ?= 3
+STRESS_SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim
+STRESS_CORNERS := channel --corner ss_cold,ff_hot --samples 0
+STRESS_SAMPLES := channel --corner tt --samples 10 --seed 2
+STRESS_CROSSINGS := channel --corner $(CROSS_CORNERS) --samples 0
+
+stress: cosim layout $(VENV)/ok
+	rm -rf build/stress && mkdir -p build/stress
+	-$(STRESS_SIM) signoff/gwalock.toml $(STRESS_CORNERS) -j $(STRESS_JOBS) --out build/stress/corners \
+		> build/stress/corners.txt 2>&1
+	-$(STRESS_SIM) signoff/gwalock.toml $(STRESS_SAMPLES) -j $(STRESS_JOBS) --out build/stress/samples \
+		> build/stress/samples.txt 2>&1
+	-$(STRESS_SIM) crossings/gwalock_crossings.toml $(STRESS_CROSSINGS) -j $(STRESS_JOBS) --out build/stress/crossings \
+		> build/stress/crossings.txt 2>&1
+	$(VENV)/bin/python -m gwalock.stress --commit "$$(git describe --always --dirty)" \
+		--summary "signoff sim signoff/gwalock.toml $(STRESS_CORNERS)" build/stress/corners.txt \
+		--summary "signoff sim signoff/gwalock.toml $(STRESS_SAMPLES)" build/stress/samples.txt \
+		--summary "signoff sim crossings/gwalock_crossings.toml $(STRESS_CROSSINGS)" build/stress/crossings.txt \
+		> doc/channel_stress.md
 
 # what CI runs
 test: pytest signoff
