@@ -1,4 +1,4 @@
-* strongarm comparator with threshold pair and a ratioed sr latch
+* strongarm comparator with threshold pair and nand sr latch
 
 .subckt gwalock_cmp inp inn thp thn clk q qb vdd vss
 
@@ -35,14 +35,14 @@ xsn2 setn outn vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xsp1 setp outp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2 setp outp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
-* sr latch, q set by outn falling: an inverter pair flipped by nmos pull-downs
-* no stacked devices: the nor latch's series node floated mid-flip, newton threw it
-* and the latch out of the rails, and the channel stopped
-xa1 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-xa3 q setp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* nor sr latch, q set by outn falling
+xa1 na qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xa2 q setp na vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xa3 q setp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xa4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xb1 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-xb3 qb setn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xb1 nb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xb2 qb setn nb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xb3 qb setn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xb4 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * wire loads
@@ -57,5 +57,7 @@ cw7 taili vss 1f
 cw8 tailt vss 1f
 cw9 di1 vss 1f
 cw10 di2 vss 1f
+cw11 na vss 1f
+cw12 nb vss 1f
 
 .ends gwalock_cmp
