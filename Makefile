@@ -95,7 +95,7 @@ stress: cosim layout $(VENV)/ok
 		> build/stress/samples.txt 2>&1
 	-$(STRESS_SIM) crossings/gwalock_crossings.toml $(STRESS_CROSSINGS) -j $(STRESS_JOBS) --out build/stress/crossings \
 		> build/stress/crossings.txt 2>&1
-	$(VENV)/bin/python -m gwalock.stress --commit "$$(git describe --always --dirty)" \
+	$(VENV)/bin/python -m gwalock.stress --commit "$(shell git describe --always --dirty)" \
 		--summary "signoff sim signoff/gwalock.toml $(STRESS_CORNERS)" build/stress/corners.txt \
 		--summary "signoff sim signoff/gwalock.toml $(STRESS_SAMPLES)" build/stress/samples.txt \
 		--summary "signoff sim crossings/gwalock_crossings.toml $(STRESS_CROSSINGS)" build/stress/crossings.txt \
