@@ -122,7 +122,7 @@ def main(argv=None):
         "The channel bench was run outside CI at the three sign-off corners, on ten mismatch samples at tt under a "
         "second seed, with the forced offsets at the extreme corners and at the four crossing corners, with the "
         f"core extracted and the other blocks from their schematics. Every run is listed, stopped runs included. "
-        f"The runs were made by make stress on commit {args.commit}, which ran:\n\n{commands}\n\n"
+        f"The runs were made on the sources of commit {args.commit} by these commands:\n\n{commands}\n\n"
         "The counts are the calibration frame's (full scale) and the sensor frame's, written by gwalock/stress.py.\n\n"
         + text
     )

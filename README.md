@@ -41,7 +41,7 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 70
 | Phase error with 1.5 mV forced at elec (offset_phase_error, own row) | at most 3 deg | | 0.10 and 0.83 deg | 0.20 deg and no figure (run stopped) | extracted core, signoff run |
 | I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.007 to 3.67 % | | | extracted core, signoff run |
 
-The stopped channel runs end with 'timestep too small' 15 ns after a falling clock edge while the comparators' latches flip (doc/notes.md). At tt the calibration resistor counts 81 and the sensor 41 and 38, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part, so the figures at tt and ss_cold are within a count of each other. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI.
+The stopped channel runs end with 'timestep too small' 15 ns after a falling clock edge, when Newton throws a comparator's SR latch out of the rails while it flips (doc/notes.md). The channel bench now runs with xtrtol=3, a mitigation whose stop rate doc/channel_stress.md records (make stress, outside CI), and the channel figures above predate it. At tt the calibration resistor counts 81 and the sensor 41 and 38, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part, so the figures at tt and ss_cold are within a count of each other. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI.
 
 Supply current is taken over the sensor frame with the step reference included. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis.
 
