@@ -130,3 +130,25 @@ layout/gwalock_core.py draws the core from the netlists' sizes and one placement
 With the multiplier's loads built of five 2u/8u units, cmfb_loop read 49.3 deg at tt, 54.7 at ss_cold and 46.2 at ff_hot against 73.5 deg at tt before. The loads put about 1.1 pF on the load gates, and the CMFB diode at 0.05 uA placed their pole near the loop's 160 kHz crossing. These figures came from the schematic multiplier and integrator: cmfb_loop instantiated gwalock_mult and gwalock_integ, so the drawn core never entered it, although the README had called them extracted. The core also joined each CMFB diode to its load gates inside, which left the extracted netlist no point to break the loop. The core now brings cmo and pg of each path out as separate ports, the analog top joins them, and cmfb_loop breaks the I loop between them on the extracted core.
 
 Fix: the CMFB runs at ratio 1. The loads and the diode are one unit each and the CMFB tails five units (0.25 uA each), so the diode carries the loads' current and their pole moves up by its gm. cmfb_loop then reads 85.7, 89.8 and 83.8 deg at tt, ss_cold and ff_hot on the extracted core (signoff sim, unity gain near 170 kHz), against 86.5 deg at tt on the schematic. Running both cmo rows straight to their spine first put 44 fF on cmo_i, 13 fF of it to vcm; a riser over the devices joins the two rows, so that only one reaches the spine, and brings it to 25 fF with 3 fF to vcm. A five-unit diode with the five-unit loads kept read 77.9 deg at tt and was not taken, since it needs twelve more units. The supply rises by about 0.9 uA and the core becomes 198.4 by 70.8 um (14,045 um2), one pMOS row fewer. The one-unit loads match about 2.2 times worse, and iq_gain reads offset currents up to 6.5 nA over ten samples at tt; the output chopper removes them over a frame, but they take step-rate headroom. The first layout table for this change, with a fourth mirror row, broke the capacitor tracks (LVS) and the latch-up tap spacing (DRC LU.b); the table kept puts the 25 mirror units in the three existing rows with the centroids of nb, ta and tb at the array centre.
+
+## Channel stops traced to the comparators' SR latch
+The four channel runs of the sign-off that stopped with 'timestep too small ... cause unrecorded' (ff_hot at 201.265 us, ff_hot with +1.5 mV at 123.765 us, tt samples 1 and 2 at 538.76 and 581.26 us, signoff sim, extracted core) were traced on copies of their decks. The ff_hot decks and tt sample 1 stopped again at the same times. A small library preloaded into ngspice wraps the eval function in psp103.osdi's descriptor and enables the FE_INVALID trap only around each call, so that the first NaN stops the run inside the model. On the trap it prints the instance name that ngspice passes to the model, that instance's node voltages, and for each of the last 200 Newton iterations the nodes outside -0.6 to 2 V in the solution vector handed to the model (CKTrhsOld), with every node of a chosen comparator in full. It needs neither gdb nor a debug build of ngspice.
+
+In both ff_hot decks a comparator's NOR latch ran away first, about 15 ns after a falling clock edge while the strongarm was still regenerating. With +1.5 mV it was the I high comparator (xafe.xchi), being reset with setp at 0.43 to 0.58 V and outp at 0.46 V.
+
+| Step | Iterations | Nodes of xafe.xchi (ff_hot, +1.5 mV) |
+|---|---|---|
+| 123.76508 to 123.76606 us (0.98 ns) | 17, failed | the series node nb (between xb1 and xb2) at 15.6 V on the third iteration, then qb at -2.0 V |
+| to 123.76537 us (0.29 ns) | 7, rejected | inside the rails |
+| to 123.76526 us (0.18 ns), iterations 2 to 8 | | qb 0.74, 1.19, 0.90, 0.62, 1.34, 0.91, 0.47 V and q 0.51, 0.06, 0.23, 0.71, 0.14, 0.26, 0.89 V, swinging about the latch's switching point with growing amplitude |
+| same, iteration 9 | | one update puts qb at 6,923 V, q at -3,405 V, nb at 2,090 V and na at -979 V |
+| same, iterations 10 to 19 | | the strongarm's nodes, then clkc and the other three comparators, follow to 1e4 to 1e16 V |
+| same, iteration 20 | | FE_INVALID in the eval of xafe.xchi.xa2, gate (setp) at 3.8e16 V, source (na) at 3.7e9 V |
+
+At ff_hot without offset the same sequence ran in the Q high comparator (xafe.xchq): nb at 9.4 V on the third iteration of a 0.86 ns step, then on a 0.24 ns retry q at -14.1 V and qb at 10.5 V on the first iteration, and after 18 iterations inside the rails one update to qb 2,054 V, q -1,049 V, nb 437 V and na -209 V. The trap then came in xafe.xchi.xr3 with its drain (di1) at 4.6e7 V and gate (clkc) at -3,307 V. The NaN is therefore born in whichever junction first sees an absurd forward bias, often in a device far from the latch that ran away, which is why the earlier trap pointed at a sqrt in a latch that happened to be flipping.
+
+The cause is the latch's regeneration inside one Newton solve. The strongarm's long tails make its losing output fall slowly, so setp or setn crosses the middle of the rail over several steps and holds the SR latch near its switching point, where its loop gain is high and the step (0.2 to 1 ns) is long against the latch's own time constant. The linearised q and qb then overshoot from iterate to iterate, and an update from a nearly singular Jacobian throws the latch to kilovolts. PSP103 has no voltage limiting to pull such an iterate back, and every retry starts from it.
+
+Tried: the NOR latch was replaced by an inverter pair (0.5u/0.3u PMOS, 0.5u/0.13u NMOS) flipped by 1u/0.13u NMOS pull-downs on setp and setn, which has no series node. Copies of the ff_hot decks with only this change ran through (extracted core), reading 72 and 3 counts in the calibration frame, 35 and 34 in the sensor frame and 22.2 uA in both, the figures that the Sparse-solver run of ff_hot had given, and tt sample 2 passed its stop and was halted at 692 us. But tt sample 1 then stopped at 6.268 us, 18 ns after the second falling clock edge, with the same signature in two new latches at once (xchi and xclq, q at -1,522 V and qb at 384 V before the NaN). The latch topology only moved the stop, so it was not kept, and the comparator still has its NOR latch. A cure needs a latch that is never held at its switching point while its input crosses slowly, for example setp and setn driven by sharper stages, or the SR latch written as a code model; neither was tried.
+
+Mitigation: the channel bench runs with `.option xtrtol=3`, and `make stress` records its stop rate (doc/channel_stress.md, extracted core). It does not cure the runaway. With it the three corner runs at tt, ss_cold and ff_hot ran through, and at tt the counts did not move (81 and 1 in the calibration frame, 41 and 38 in the sensor frame, 2.795 %, 0.293 deg, 15.97 uA, the same as signoff sim channel at tt without it). ff_hot now reads 1.394 % and 0.627 deg, as the Sparse-solver run did. ss_cold reads 0.51 % against 2.85 % in the README's sign-off run, a change of about one sensor count that was not investigated. But runs that had passed now stop: ss_cold with -1.5 mV at 826.26 us, tt with -1.5 mV at 173.76 us, and seed-2 samples 1 and 6 at tt at 801.26 and 81.26 us. On the seven runs that the sign-off shares with the record (the three corners and the four forced offsets at ss_cold and ff_hot), the default setting had stopped two (both at ff_hot) and xtrtol=3 stopped one. The stops were not traced.
