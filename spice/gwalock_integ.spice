@@ -1,6 +1,6 @@
 * integrator with output chopper, reset and charge steps
 
-.subckt gwalock_integ inp inn chop chop_b up up_b dn dn_b rst rst_b vstn vstp intp intn vdd vss
+.subckt gwalock_integ inp inn chop chop_b up up_b dn dn_b rst rst_b vstn vstp vcm intp intn vdd vss
 
 * output chopper, pmos because the nodes sit at 0.62 to 0.82 V
 * chop = 0 passes inp to intp
@@ -28,13 +28,14 @@ xup nsp up_b intn vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xdn intn dn_b nsn vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xdp nsp dn_b intp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
-* idle: the sink rests at vdd and the source at vss, so neither saturates off
-* rst opens the sink's pull-up, because in power-down the sink leaks about 4 nA with vdd across it
-* the frame reset opens it too, for 86 ns with no step pending, and it recovers within ns
-xir vdd rst ni0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+* idle: the sink and the source both rest at vcm, so neither saturates off, and a step that starts
+* from rest moves the same charge as one that follows another. Resting at the rails put the nodes'
+* charge onto the integrator at the start of every run of steps, about 6 % of a step on the drawn core.
+* rst opens the sink's path in power-down and for the 86 ns frame reset, with no step pending
+xir vcm rst ni0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xin1 ni0 up ni1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xin2 ni1 dn nsn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xip1 nsp up_b ni2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xip2 ni2 dn_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xip1 nsp up ni2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xip2 ni2 dn vcm vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 .ends gwalock_integ
