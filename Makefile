@@ -10,7 +10,7 @@ RTL := rtl/gwalock_ctrl.sv
 BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout channel test pytest signoff crossings clean-rtl
+.PHONY: all cosim logic layout channel test pytest signoff crossings transfer clean-rtl
 
 all: cosim logic
 
@@ -77,6 +77,21 @@ crossings: cosim layout $(VENV)/ok
 		--corners $(CROSS_CORNERS) --runs build/crossings/runs/spec --runs build/crossings/schematic/spec \
 		--schematic $(CROSS_SCHEMATIC) --run "make crossings at $$(git describe --always --dirty)" \
 		> doc/corner_crossings.md
+
+# count against input amplitude, outside CI: ten frames a run, each path at each corner,
+# about 65 minutes a run at tt on one thread
+TRANSFER_CORNERS := tt,ss_cold,ff_hot
+TRANSFER_JOBS ?= 3
+
+transfer: cosim layout $(VENV)/ok
+	mkdir -p build/transfer
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/gwalock_records.toml transfer \
+		--corner $(TRANSFER_CORNERS) --samples 0 --at lag=0,10 -j $(TRANSFER_JOBS) --out build/transfer/runs
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml iq_gain \
+		--corner $(TRANSFER_CORNERS) --samples 0 -j $(TRANSFER_JOBS) --out build/transfer/iq_gain
+	$(VENV)/bin/python records/transfer.py --corners $(TRANSFER_CORNERS) --output doc/transfer.md \
+		--runs "build/transfer/runs=make transfer at $$(git describe --always --dirty)" \
+		--steps "build/transfer/iq_gain=iq_gain of make transfer at $$(git describe --always --dirty)"
 
 # what CI runs
 test: pytest signoff
