@@ -79,6 +79,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
 end
 
 * drift from the idle clocks 0 and 1, then each burst less the drift over its span
+* each single pair has one step towards zero and one away from it, so the level's share cancels in
+* their mean. A run of steps loses once what a single loses every time: |double| - 2 |single|
 foreach path i q
   let drift = ($path{1} - $path{0}) / 2.5u
   let d1 = 1000 * ($path{3} - $path{1} - drift * 5u)
@@ -89,9 +91,9 @@ foreach path i q
   let d3 = 1000 * ($path{15} - $path{13} - drift * 5u)
   let d4 = 1000 * ($path{17} - $path{15} - drift * 5u)
   let single_up = (u1 + u2) / 2
-  let single_dn = (d1 + d3 + d4) / 3
-  let extra_up = ud - 2 * single_up
-  let extra_dn = dd - 2 * single_dn
+  let single_dn = (d1 + d3) / 2
+  let loss_up = abs(ud) - 2 * abs(single_up)
+  let loss_dn = abs(dd) - 2 * abs(single_dn)
   echo "drift_$path = $&drift"
   echo "single_dn1_$path = $&d1"
   echo "single_up1_$path = $&u1"
@@ -100,8 +102,8 @@ foreach path i q
   echo "double_up_$path = $&ud"
   echo "single_dn3_$path = $&d3"
   echo "single_dn4_$path = $&d4"
-  echo "burst_extra_up_$path = $&extra_up"
-  echo "burst_extra_dn_$path = $&extra_dn"
+  echo "burst_loss_up_mv_$path = $&loss_up"
+  echo "burst_loss_dn_mv_$path = $&loss_dn"
 end
 .endc
 .end
