@@ -149,12 +149,20 @@ def analyse(frames, path_name, steps):
             rows.append({"input_na": current, "resistance": resistance, "raw": None, "corrected": None,
                          "residue_mv": None, "last": None, "dem_mv": None})
     result = {"rows": rows, "raw_slope": None, "slope": None, "offset": None, "fit_slope": None,
-              "range_na": None, "range_fail": None, "range_cut": True}
+              "range_na": None, "range_fail": None, "range_cut": True, "negated": False}
     calibration = rows[CALIBRATION]
     if calibration["raw"] is None:
         return result
-    if calibration["corrected"] <= 0:
+    if abs(calibration["corrected"]) < 1:
         raise RecordError(f"{path_name} path: calibration frame reads {calibration['corrected']:.3g}")
+
+    # a stimulus that lags ref_i reads negative on count_q; its readings are negated, residue and all
+    if calibration["corrected"] < 0:
+        result["negated"] = True
+        for row in rows:
+            for name in ("raw", "corrected"):
+                if row[name] is not None:
+                    row[name] = -row[name]
     result["raw_slope"] = calibration["raw"] / FULL_SCALE_NA
     result["slope"] = calibration["corrected"] / FULL_SCALE_NA
     for row in rows:
@@ -185,7 +193,10 @@ def find_runs(folders):
 
 
 def number(value, digits=2):
-    return "none" if value is None else f"{value:.{digits}f}"
+    if value is None:
+        return "none"
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and text.strip("-0.") == "" else text
 
 
 def describe_range(result):
@@ -213,7 +224,9 @@ def document(runs, steps_by_corner, corners, steps_label):
         "calibration count. The corrected count is the count of steps moved (the count less the frame's "
         "last decision, whose charge is still on the integrator) plus the integrator's differential "
         "5 ns before the reset, divided by the step that iq_gain measures at the same corner "
-        "(the up step for a positive residue, the down step for a negative one).",
+        "(the up step for a positive residue, the down step for a negative one). "
+        "The Q pass's stimulus lags ref_i by a quarter period, so its counts are negative. They are given "
+        "negated, after the correction, and marked so under Frames.",
         "",
         "Each deviation is taken from the line through zero and the calibration frame's count of the "
         f"same kind. The offset is that of a straight line fitted to the corrected counts from "
@@ -243,6 +256,8 @@ def document(runs, steps_by_corner, corners, steps_label):
                 status += " (stopped" + (f" at {end_us:.2f} us)" if end_us is not None else ", no record)")
                 problems.append(f"{corner} {path_name}: run stopped after {len(frames)} frames")
             calibration = result["rows"][CALIBRATION]
+            if result["negated"]:
+                status += ", negated"
             lines.append(
                 f"| {corner} | {path_name} | {number(calibration['raw'], 0)}, {number(calibration['corrected'])} "
                 f"| {number(result['fit_slope'], 4)} | {number(result['offset'])} | {describe_range(result)} "
@@ -268,9 +283,10 @@ def document(runs, steps_by_corner, corners, steps_label):
                 lines.append(f"| {resistor} | {row['input_na'] / FULL_SCALE_NA:.2f} | no frame | | | | | | |")
                 continue
             lines.append(
-                f"| {resistor} | {row['input_na'] / FULL_SCALE_NA:.2f} | {row['raw']:.0f} "
-                f"| {number(row.get('raw_deviation'))} | {row['last']:+.0f} | {row['residue_mv']:.1f} "
-                f"| {row['corrected']:.2f} | {number(row.get('corrected_deviation'))} | {row['dem_mv']:.3f} |")
+                f"| {resistor} | {row['input_na'] / FULL_SCALE_NA:.2f} | {number(row['raw'], 0)} "
+                f"| {number(row.get('raw_deviation'))} | {row['last']:+.0f} | {number(row['residue_mv'], 1)} "
+                f"| {number(row['corrected'])} | {number(row.get('corrected_deviation'))} "
+                f"| {number(row['dem_mv'], 3)} |")
         lines.append("")
     lines += ["## Runs that did not finish", ""]
     lines += [f"- {problem}" for problem in problems] or ["None."]

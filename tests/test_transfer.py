@@ -12,6 +12,7 @@ import transfer  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases", "transfer")
 RUNS = os.path.join(CASES, "runs")
 STEPS = os.path.join(CASES, "iq_gain", "spec", "iq_gain", "tt", "run.log")
+CALIBRATION = transfer.CALIBRATION
 
 
 def record(lag):
@@ -160,3 +161,30 @@ def test_stopped_run_is_listed_and_fails(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     done, _ = run_script(tmp_path, tmp_path)
     assert done.returncode != 0 and "no transfer runs" in done.stderr
+
+
+def test_negative_path_is_negated_after_the_correction():
+    steps = transfer.read_steps(STEPS)
+    frames, _, _ = transfer.read_frames(record(10))
+    mirrored = [dict(frame, count_q=-frame["count_q"], residue_q_mv=-frame["residue_q_mv"], last_q=-frame["last_q"])
+                for frame in frames]
+    # a negative residue is taken in down steps, so mirror the step sizes too
+    swapped = dict(steps)
+    swapped[("Q", "up")], swapped[("Q", "dn")] = -steps[("Q", "dn")], -steps[("Q", "up")]
+    result = transfer.analyse(mirrored, "Q", swapped)
+    assert result["negated"]
+    assert result["offset"] == pytest.approx(0.4, abs=1e-3)
+    assert result["rows"][CALIBRATION]["raw"] == 70
+
+
+def test_calibration_reading_nothing_fails():
+    steps = transfer.read_steps(STEPS)
+    frames, _, _ = transfer.read_frames(record(0))
+    frames[0] = dict(frames[0], count_i=0, residue_i_mv=10.0, last_i=0)
+    with pytest.raises(transfer.RecordError, match="calibration frame reads"):
+        transfer.analyse(frames, "I", steps)
+
+
+def test_numbers_print_no_negative_zero():
+    assert transfer.number(-0.001) == "0.00" and transfer.number(-0.3, 0) == "0"
+    assert transfer.number(-10.0) == "-10.00" and transfer.number(None) == "none"

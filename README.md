@@ -58,7 +58,8 @@ Supply current is taken over the sensor frame with the step reference included. 
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | klayout.db scripts that draw the matched core and plot it |
 | crossings/ | the crossing corners run outside CI, and the writer of their table |
-| doc/ | design notes, the design review table, the corner crossings and the core's layout plot |
+| records/ | records too long for CI (count against input amplitude), their configuration and the writer of their tables |
+| doc/ | design notes, the design review table, the corner crossings, the transfer record and the core's layout plot |
 
 ## Ports
 
@@ -93,4 +94,4 @@ and one runs the tests that CI runs, the pytest suite and `signoff run` whole on
 
 Both build the logic from source and make their Python environment in build/venv first, and `make test` draws the core into build/gds/gwalock_core.gds with KLayout (`make layout`). The GDS is never committed. `.ci/run` installs the system packages and then runs `make test`.
 
-Two targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores).
+Three targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores). `make transfer` converts ten frames on stepped resistors for each path at the three sign-off corners and writes doc/transfer.md (about 65 minutes a run at tt, six runs).
