@@ -130,3 +130,12 @@ layout/gwalock_core.py draws the core from the netlists' sizes and one placement
 With the multiplier's loads built of five 2u/8u units, cmfb_loop read 49.3 deg at tt, 54.7 at ss_cold and 46.2 at ff_hot against 73.5 deg at tt before. The loads put about 1.1 pF on the load gates, and the CMFB diode at 0.05 uA placed their pole near the loop's 160 kHz crossing. These figures came from the schematic multiplier and integrator: cmfb_loop instantiated gwalock_mult and gwalock_integ, so the drawn core never entered it, although the README had called them extracted. The core also joined each CMFB diode to its load gates inside, which left the extracted netlist no point to break the loop. The core now brings cmo and pg of each path out as separate ports, the analog top joins them, and cmfb_loop breaks the I loop between them on the extracted core.
 
 Fix: the CMFB runs at ratio 1. The loads and the diode are one unit each and the CMFB tails five units (0.25 uA each), so the diode carries the loads' current and their pole moves up by its gm. cmfb_loop then reads 85.7, 89.8 and 83.8 deg at tt, ss_cold and ff_hot on the extracted core (signoff sim, unity gain near 170 kHz), against 86.5 deg at tt on the schematic. Running both cmo rows straight to their spine first put 44 fF on cmo_i, 13 fF of it to vcm; a riser over the devices joins the two rows, so that only one reaches the spine, and brings it to 25 fF with 3 fF to vcm. A five-unit diode with the five-unit loads kept read 77.9 deg at tt and was not taken, since it needs twelve more units. The supply rises by about 0.9 uA and the core becomes 198.4 by 70.8 um (14,045 um2), one pMOS row fewer. The one-unit loads match about 2.2 times worse, and iq_gain reads offset currents up to 6.5 nA over ten samples at tt; the output chopper removes them over a frame, but they take step-rate headroom. The first layout table for this change, with a fourth mirror row, broke the capacitor tracks (LVS) and the latch-up tap spacing (DRC LU.b); the table kept puts the 25 mirror units in the three existing rows with the centroids of nb, ta and tb at the array centre.
+
+## Counts bent against the input amplitude
+At tt on the extracted core every input below full scale read high against the line through zero and the calibration count, by up to 1.5 counts, and beyond full scale the count fell short. benches/transfer.spice records the count against the input: ten frames in one run on the calibration resistor, the open electrode and resistors from 0.15 to 2 times full scale, with each frame's count also corrected by its residue (records/transfer.py, doc/transfer.md). The TIA output, demodulated over each frame by the multiplier's own reference, stays within 0.5 % of the resistor ratios, so the bend lies after the TIA.
+
+The cause was the step charge. Between steps the sink rested at vdd and the source at vss, so at the start of every run of steps their nodes' charge came onto the integrator against the step. A run of steps therefore lost that charge once, while isolated steps lost it every time, and low inputs, whose steps are isolated, counted more per unit of charge than full scale. benches/step_rate.spice drives single and double steps into the core with no input (`signoff sim records/gwalock_records.toml step_rate --corner tt`, extracted core, core of 01f64fb): a single step moved 127.7 mV away from zero and 133.4 mV towards it, and a double 269.8 mV (up) and 269.9 mV (down), so a run lost 8.7 to 9.0 mV once, 6.4 % of the 139.4 mV that each step of a run moved. On the schematic (`--schematic`) the loss was 3.7 to 3.9 mV, so most of it was the drawn wiring on the sink and source nodes. The transfer record at tt on that core (corrected counts) read 0.52 and 0.96 counts over the line at 0.15 and 0.3 times full scale on the I path, and 0.51, 1.16, 1.14 and 0.94 counts from 0.15 to 0.75 times full scale on the Q path.
+
+Fix: the sink and the source both rest at vcm, through PMOS switches gated by up and dn (xin1, xin2, xip1, xip2), so a node that joins the integrator starts within the integrator's own swing of it. The sink's rest path keeps xir, which rst opens in power-down and during the frame reset. step_rate on the extracted core then reads a loss of 0.24 mV (up) and 0.01 mV (down) for a run, and iq_gain's steps grow from -130.3 and +130.7 mV to -138.7 and +140.2 mV at tt, since a single step no longer loses the charge. The core is 198.4 by 69.95 um (13,878 um2), and `signoff run signoff/core.toml` passes DRC and LVS. The I-path record at tt then reads -0.06 to +0.18 counts from the line from 0.15 to 1 times full scale, with a fitted offset of 0.20 counts (doc/transfer.md).
+
+What is left is a smaller bend of the same sign, within 0.2 count. The multiplier's own DC transfer falls 0.64 % at 100 mV, which alone puts about 0.1 count at half scale, and a single step moves about 5.6 mV more towards zero than away from it, on the schematic as well, from the sink's and source's output resistance and the integrator's leak. Beyond full scale the loop runs out of steps: at full scale the product peaks at about 0.9 of the step rate, so at 1.5 times full scale the count falls 2.5 counts short of the line and no flag is raised.
