@@ -22,6 +22,7 @@ RANGE_PCT = 1.0
 PATHS = {"0": "I", "10": "Q"}
 FOLDER = re.compile(r"^(?P<corner>\w+?)_lag_(?P<lag>\d+)(\.0)?$")
 STEP = re.compile(r"^step_(?P<edge>up|dn)_(?P<path>[iq])_mv\s*=\s*(?P<value>\S+)\s*$")
+STOP = re.compile(r"Timestep too small; time = (?P<time>[-+0-9.eE]+)")
 FRAME_FIELDS = ("t_valid_us", "count_i", "count_q", "residue_i_mv", "residue_q_mv", "last_i", "last_q",
                 "dem_i_mv", "dem_q_mv")
 
@@ -89,6 +90,16 @@ def read_frames(path):
         else:
             raise RecordError(f"{path}:{number}: unexpected line {line!r}")
     return frames, complete, end_us
+
+
+def stopped_at(log):
+    """Time in us at which ngspice gave up the transient, from a run's log, or None."""
+    try:
+        text = open(log).read()
+    except OSError:
+        return None
+    match = STOP.search(text)
+    return float(match["time"]) * 1e6 if match else None
 
 
 def corrected(count, last, residue_mv, step_up_mv, step_dn_mv):
@@ -252,9 +263,13 @@ def document(runs, steps_by_corner, corners, steps_label):
             frames, complete, end_us = read_frames(record)
             result = analyse(frames, path_name, steps_by_corner[corner])
             status = f"{len(frames)} of {len(FRAMES)}"
-            if not complete:
-                status += " (stopped" + (f" at {end_us:.2f} us)" if end_us is not None else ", no record)")
-                problems.append(f"{corner} {path_name}: run stopped after {len(frames)} frames")
+            stop = stopped_at(os.path.join(os.path.dirname(record), "run.log"))
+            if stop is not None:
+                status += f" (stopped at {stop:.2f} us)"
+                problems.append(f"{corner} {path_name}: ngspice stopped at {stop:.2f} us, after {len(frames)} frames")
+            elif not complete:
+                status += " (ended" + (f" at {end_us:.2f} us)" if end_us is not None else ", no record)")
+                problems.append(f"{corner} {path_name}: run ended after {len(frames)} frames")
             calibration = result["rows"][CALIBRATION]
             if result["negated"]:
                 status += ", negated"

@@ -155,7 +155,19 @@ def test_stopped_run_is_listed_and_fails(tmp_path):
     os.remove(runs / "spec" / "transfer" / "tt_lag_10.0" / "transfer.txt")
     done, output = run_script(tmp_path, runs)
     assert done.returncode != 0
-    assert "tt Q: run stopped after 0 frames" in output.read_text()
+    assert "tt Q: run ended after 0 frames" in output.read_text()
+
+
+def test_stop_of_ngspice_is_read_from_the_log(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    log = runs / "spec" / "transfer" / "tt_lag_0.0" / "run.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 0.00166626, timestep = 3.125e-20: cause unrecorded.\n")
+    done, output = run_script(tmp_path, runs)
+    assert done.returncode != 0
+    text = output.read_text()
+    assert "10 of 10 (stopped at 1666.26 us)" in text
+    assert "tt I: ngspice stopped at 1666.26 us, after 10 frames" in text
 
 
 def test_folder_without_runs_fails(tmp_path):
