@@ -187,3 +187,28 @@ Review of the first cut
      - blocks the noise row
      - the 10 kHz point run alone, inoise_spectrum read as a scalar
      - noise bench, row noise
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-2
+     - Counts below full scale read up to 1.5 counts over the line through zero and the
+       calibration count at tt on the extracted core.
+     - a third of the real-part budget
+     - the step sink and source rest at vcm, so a run of steps and a single step lose the same
+       charge; a bend within 0.2 count is left (doc/notes.md)
+     - make transfer (doc/transfer.md), step_rate bench
+   * - RC-3
+     - Beyond full scale the count falls short of the line with no flag.
+     - a wrong result given as valid
+     - none yet; the usable range is recorded, and an overrange flag is a later mode
+     - make transfer (doc/transfer.md)
