@@ -138,7 +138,7 @@ The cause was the step charge. Between steps the sink rested at vdd and the sour
 
 Fix: the sink and the source both rest at vcm, through PMOS switches gated by up and dn (xin1, xin2, xip1, xip2), so a node that joins the integrator starts within the integrator's own swing of it. The sink's rest path keeps xir, which rst opens in power-down and during the frame reset. step_rate on the extracted core then reads a loss of 0.24 mV (up) and 0.01 mV (down) for a run, and iq_gain's steps grow from -130.3 and +130.7 mV to -138.7 and +140.2 mV at tt, since a single step no longer loses the charge. The core is 198.4 by 69.95 um (13,878 um2), and `signoff run signoff/core.toml` passes DRC and LVS. At ss_cold and ff_hot the loss of a run falls from 7.2 to 7.4 mV and from 11.4 to 11.6 mV to within 0.33 mV (step_rate, extracted core). The record at tt then reads -0.06 to +0.18 counts from the line from 0.15 to 1 times full scale on the I path and -0.08 to +0.15 on the Q path, with fitted offsets of 0.20 and -0.07 counts (doc/transfer.md), against the 0.15 count of the budget line. The runs at the corners stopped early: at ss_cold the I path reads 0.18 and 0.28 counts over its line at 0.15 and 0.3 times full scale, and at ff_hot 0.05 count at 0.15 times full scale, so no offset is fitted there and the target is not shown at either corner.
 
-What is left is a smaller bend of the same sign, within 0.2 count at tt and larger at ss_cold, where full scale swings vtia by 132 mV. The multiplier's own DC transfer falls 0.64 % at 100 mV, which alone puts about 0.1 count at half scale, and a single step moves about 5.6 mV more towards zero than away from it, on the schematic as well, from the sink's and source's output resistance and the integrator's leak. Beyond full scale the loop runs out of steps: at full scale the product peaks at about 0.9 of the step rate, so at 1.5 times full scale the count falls 2.5 counts short of the line and no flag is raised.
+What is left is a smaller bend of the same sign, within 0.2 count at tt and larger at ss_cold, where full scale swings vtia by 132 mV. The multiplier's own DC transfer falls 0.64 % at 100 mV, which by a cubic law alone puts about 0.1 count at half scale and 0.10 count into the fitted offset at tt. A single step also moves about 5.6 mV more towards zero than away from it at tt, on the schematic as well (8 mV at ff_hot), which the integrator's leak explains only in part; the step sources' output resistance was not separated from it. Beyond full scale the loop runs out of steps: at full scale the product peaks at about 0.9 of the step rate, so at 1.5 times full scale the count falls 2.5 counts short of the line and no flag is raised.
 
 ## Transfer runs stopped with 'timestep too small'
 The ten-frame transfer runs stop as the channel runs do, 10 to 15 ns after a falling clock edge while the latches flip, with 'cause unrecorded'. On the core of 01f64fb the I pass at tt stopped at 1666.26 us after four frames and the Q pass at 288.76 us before its first frame; a copy of the Q deck with `.option xtrtol=3` stopped at 2786.26 us after six. With the step sources resting at vcm, the I pass at tt stopped at 3728.76 us after nine frames, a copy of the Q pass with xtrtol=3 at 253.76 us, the I pass at ss_cold at 1368.77 us after three frames, and the I pass at ff_hot at 141.27 us. A seven-frame copy of the Q pass at tt with the deck's own options ran through. With a stop every few milliseconds of simulated time, a ten-frame run of 4 ms seldom reaches its end, so the later frames were taken from seven-frame copies (2.832 ms), which cover the fit from 0.15 to 1 times full scale but not the range beyond. Nothing here was changed to avoid the stops, which are the channel's own.
