@@ -136,7 +136,7 @@ At tt on the extracted core every input below full scale read high against the l
 
 The cause was the step charge. Between steps the sink rested at vdd and the source at vss, so at the start of every run of steps their nodes' charge came onto the integrator against the step. A run of steps therefore lost that charge once, while isolated steps lost it every time, and low inputs, whose steps are isolated, counted more per unit of charge than full scale. benches/step_rate.spice drives single and double steps into the core with no input (`signoff sim records/gwalock_records.toml step_rate --corner tt`, extracted core, core of 01f64fb): a single step moved 127.7 mV away from zero and 133.4 mV towards it, and a double 269.8 mV (up) and 269.9 mV (down), so a run lost 8.7 to 9.0 mV once, 6.4 % of the 139.4 mV that each step of a run moved. On the schematic (`--schematic`) the loss was 3.7 to 3.9 mV, so most of it was the drawn wiring on the sink and source nodes. The transfer record at tt on that core (corrected counts) read 0.52 and 0.96 counts over the line at 0.15 and 0.3 times full scale on the I path, and 0.51, 1.16, 1.14 and 0.94 counts from 0.15 to 0.75 times full scale on the Q path.
 
-Fix: the sink and the source both rest at vcm, through PMOS switches gated by up and dn (xin1, xin2, xip1, xip2), so a node that joins the integrator starts within the integrator's own swing of it. The sink's rest path keeps xir, which rst opens in power-down and during the frame reset. step_rate on the extracted core then reads a loss of 0.24 mV (up) and 0.01 mV (down) for a run, and iq_gain's steps grow from -130.3 and +130.7 mV to -138.7 and +140.2 mV at tt, since a single step no longer loses the charge. The core is 198.4 by 69.95 um (13,878 um2), and `signoff run signoff/core.toml` passes DRC and LVS. At ss_cold and ff_hot the loss of a run falls from 7.2 to 7.4 mV and from 11.4 to 11.6 mV to within 0.33 mV (step_rate, extracted core). The record at tt then reads -0.06 to +0.18 counts from the line from 0.15 to 1 times full scale on the I path and -0.08 to +0.15 on the Q path, with fitted offsets of 0.20 and -0.07 counts (doc/transfer.md), against the 0.15 count of the budget line. The runs at the corners stopped early: at ss_cold the I path reads 0.18 and 0.28 counts over its line at 0.15 and 0.3 times full scale, and at ff_hot 0.05 count at 0.15 times full scale, so no offset is fitted there and the target is not shown at either corner.
+Fix: the sink and the source both rest at vcm, through PMOS switches gated by up and dn (xin1, xin2, xip1, xip2), so a node that joins the integrator starts within the integrator's own swing of it. The sink's rest path keeps xir, which rst opens in power-down and during the frame reset. step_rate on the extracted core then reads a loss of 0.24 mV (up) and 0.01 mV (down) for a run, and iq_gain's steps grow from -130.3 and +130.7 mV to -138.7 and +140.2 mV at tt, since a single step no longer loses the charge. The core is 198.4 by 69.95 um (13,878 um2), and `signoff run signoff/core.toml` passes DRC and LVS. At ss_cold and ff_hot the loss of a run falls from 7.2 to 7.4 mV and from 11.4 to 11.6 mV to within 0.33 mV (step_rate, extracted core). The record at tt then reads -0.06 to +0.18 counts from the line from 0.15 to 1 times full scale on the I path and -0.08 to +0.15 on the Q path, with fitted offsets of 0.20 and -0.07 counts (doc/transfer.md), against the 0.15 count of the budget line. The runs at the corners stopped early: at ss_cold the I path reads 0.18 and 0.28 counts over its line at 0.15 and 0.3 times full scale, and at ff_hot 0.05 count at 0.15 times full scale, so no offset is fitted there and the target is not shown at either corner. The channel bench at tt on this core reads a real-part error of 1.553 % and 0.358 deg, with counts of 80 for the calibration resistor and 40 and 37 for the sensor (`signoff sim signoff/gwalock.toml channel --corner tt --at vos=0`, extracted core), against 2.80 % before.
 
 What is left is a smaller bend of the same sign, within 0.2 count at tt and larger at ss_cold, where full scale swings vtia by 132 mV. The multiplier's own DC transfer falls 0.64 % at 100 mV, which by a cubic law alone puts about 0.1 count at half scale and 0.10 count into the fitted offset at tt. A single step also moves about 5.6 mV more towards zero than away from it at tt, on the schematic as well (8 mV at ff_hot), which the integrator's leak explains only in part; the step sources' output resistance was not separated from it. Beyond full scale the loop runs out of steps: at full scale the product peaks at about 0.9 of the step rate, so at 1.5 times full scale the count falls 2.5 counts short of the line and no flag is raised.
 
