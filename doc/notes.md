@@ -128,6 +128,8 @@ The figures after the changes come from the same split applied to the ff_hot dec
 
 The changes move a few awake figures of the same runs (before, from the same command on 01f64fb): the beta multiplier's stacked switch lowers the bias currents by under 1 % (startup ib_tia_ua 0.9997 to 0.9915 at tt), the stacked one-shot NMOS lengthen the frame reset (drv_pulse width_ns 61.9 to 69.3 ns at tt, 86.0 to 91.2 ns at ss_cold, 45.0 to 53.2 ns at ff_hot), the slower NOR pull-ups lengthen the slowest driven edge (edge_ns 4.51 to 5.37 ns at tt), and the smaller latch devices lengthen the comparator's decision (cmp_th latch_hi_ns 13.37 to 14.06 ns at tt) with the trip points unchanged.
 
+The channel at tt on d4bea7f (`signoff sim signoff/gwalock.toml channel --corner tt --samples 0`, extracted core) counts 82 for the calibration resistor and 41 and 38 for the sensor (81, 41 and 38 before), reads a real-part error of 1.53 % and a phase error of 0.28 deg (2.80 % and 0.29 deg before) and draws 15.85 uA (15.97 uA before). The calibration count moved by one, about the 1.2 % that the real-part error moved, consistent with the slightly lower bias currents and the longer frame reset.
+
 The core's own paths were opened earlier: a foot switch xft gated by vcm opens every mirror of each multiplier, and the sink's pull-up chain xir, xin1 and xin2 is open in power-down. The integrator's netlist says that rst opens it. With rst now low in power-down, up and dn (both high there) open it through xin1 and xin2.
 
 ## Power-down: an open quad and chopper raised the core's leakage
