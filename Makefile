@@ -99,6 +99,7 @@ stress: cosim layout $(VENV)/ok
 		--summary "signoff sim signoff/gwalock.toml $(STRESS_CORNERS)" build/stress/corners.txt \
 		--summary "signoff sim signoff/gwalock.toml $(STRESS_SAMPLES)" build/stress/samples.txt \
 		--summary "signoff sim crossings/gwalock_crossings.toml $(STRESS_CROSSINGS)" build/stress/crossings.txt \
+		--samples "signoff sim signoff/gwalock.toml $(STRESS_SAMPLES)" build/stress/samples/spec/channel \
 		> doc/channel_stress.md
 
 # what CI runs

@@ -4,6 +4,8 @@ Generated file: the table in doc/channel_stress.md is written by this script (ma
 """
 
 import argparse
+import glob
+import os
 import re
 import sys
 
@@ -11,6 +13,8 @@ LINE = re.compile(r"^channel (?P<run>[^:]+): (?P<rest>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 STOP = re.compile(r"Timestep too small; time = (?P<time>[-+0-9.eE]+)")
 MORE = re.compile(r" and \d+ more$")
+LOGGED = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+0-9.eE]+)(\s|$)")
+AGGREGATE = re.compile(r"^\S+ mismatch$")
 FIGURES = ("full_scale_count", "cal_count_q", "sensor_count_i", "sensor_count_q", "re_error_pct", "phase_error_deg", "idd_ua")
 
 
@@ -31,6 +35,8 @@ def read_summary(path):
         if not match:
             continue
         rest = match["rest"]
+        if AGGREGATE.match(match["run"]):
+            continue
         if rest.startswith("ngspice:") or "=" not in rest.split(", ")[0]:
             stop = STOP.search(rest)
             if stop:
@@ -55,6 +61,39 @@ def read_summary(path):
         runs.append((match["run"], figures))
     if not runs:
         raise SummaryError(f"{path}: no channel runs")
+    return runs
+
+
+def read_samples(folder):
+    """Mismatch samples from their run folders, since signoff sim prints one line for all of them."""
+    paths = sorted(glob.glob(os.path.join(folder, "*_sample_*")), key=lambda path: int(path.rsplit("_", 1)[1]))
+    if not paths:
+        raise SummaryError(f"{folder}: no sample runs")
+    runs = []
+    for path in paths:
+        corner, number = os.path.basename(path).rsplit("_sample_", 1)
+        run = f"{corner} sample {number}"
+        try:
+            text = open(os.path.join(path, "run.log"), errors="replace").read()
+        except OSError as err:
+            raise SummaryError(f"{run}: no run log: {err}") from None
+        stop = STOP.search(text)
+        if stop:
+            runs.append((run, {"stop_us": float(stop["time"]) * 1e6}))
+            continue
+        post = os.path.join(path, "post.log")
+        if os.path.exists(post):
+            text += "\n" + open(post, errors="replace").read()
+        figures = {}
+        for line in text.splitlines():
+            logged = LOGGED.match(line.strip())
+            if logged:
+                figures.setdefault(logged["name"], logged["value"])
+        missing = [name for name in FIGURES if name not in figures]
+        if missing:
+            runs.append((run, {"failed": f"no {', '.join(missing)}"}))
+            continue
+        runs.append((run, figures))
     return runs
 
 
@@ -106,12 +145,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--summary", action="append", nargs=2, metavar=("COMMAND", "FILE"), required=True,
                         help="the signoff sim command and the file its output went to")
+    parser.add_argument("--samples", action="append", nargs=2, metavar=("COMMAND", "FOLDER"), default=[],
+                        help="a signoff sim command and the folder of its sample runs")
     parser.add_argument("--commit", required=True)
     args = parser.parse_args(argv)
     sets = []
     try:
         for command, path in args.summary:
             sets.append((command, read_summary(path)))
+        for command, folder in args.samples:
+            sets.append((command, read_samples(folder)))
     except SummaryError as err:
         print(f"stress: {err}", file=sys.stderr)
         return 1

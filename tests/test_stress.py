@@ -53,3 +53,23 @@ def test_missing_summary_fails(tmp_path):
     with pytest.raises(stress.SummaryError, match="no summary"):
         stress.read_summary(str(tmp_path / "absent.txt"))
     assert stress.main(["--summary", "signoff sim", str(tmp_path / "absent.txt"), "--commit", "abc"]) == 1
+
+
+SAMPLES = os.path.join(ROOT, "tests", "cases", "stress_samples")
+
+
+def test_reads_samples_from_their_folders():
+    runs = dict(stress.read_samples(SAMPLES))
+    assert runs["tt sample 1"]["sensor_count_q"] == "37"
+    assert runs["tt sample 1"]["idd_ua"] == "1.597075e+01"
+    assert runs["tt sample 1"]["re_error_pct"] == "2.66"
+    assert runs["tt sample 2"]["stop_us"] == pytest.approx(801.259)
+
+
+def test_sample_without_figures_fails_its_row(tmp_path):
+    (tmp_path / "tt_sample_3").mkdir()
+    (tmp_path / "tt_sample_3" / "run.log").write_text("full_scale_count = 81\n")
+    runs = dict(stress.read_samples(str(tmp_path)))
+    assert runs["tt sample 3"]["failed"].startswith("no ")
+    with pytest.raises(stress.SummaryError, match="no sample runs"):
+        stress.read_samples(str(tmp_path / "absent"))
