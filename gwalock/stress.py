@@ -163,7 +163,7 @@ def main(argv=None):
     sys.stdout.write(
         "# Channel stress record\n\n"
         "The channel bench was run outside CI at the three sign-off corners, on ten mismatch samples at tt under a "
-        "second seed, with the forced offsets at the extreme corners and at the four crossing corners, with the "
+        "second seed, with the forced offsets and at crossing corners (those of crossings/gwalock_crossings.toml that are listed), with the "
         f"core extracted and the other blocks from their schematics. Every run is listed, stopped runs included. "
         f"The runs were made on the sources of commit {args.commit} by these commands:\n\n{commands}\n\n"
         "The counts are the calibration frame's (full scale) and the sensor frame's, written by gwalock/stress.py.\n\n"
