@@ -5,6 +5,8 @@ The channel bench was run outside CI at the three sign-off corners, on ten misma
     signoff sim signoff/gwalock.toml channel --corner ss_cold,ff_hot --samples 0 -j 3
     signoff sim signoff/gwalock.toml channel --corner tt --samples 10 --seed 2 -j 3 (tt and its forced offsets)
     signoff sim crossings/gwalock_crossings.toml channel --corner slow_cold_high --samples 0 -j 1
+    signoff sim crossings/gwalock_crossings.toml channel --corner slow_bcs --samples 0 -j 1
+    signoff sim crossings/gwalock_crossings.toml channel --corner fast_hot_low --samples 0 -j 1
     signoff sim signoff/gwalock.toml channel --corner tt --samples 10 --seed 2 -j 3 (the samples, read from their run folders)
 
 The counts are the calibration frame's (full scale) and the sensor frame's, written by gwalock/stress.py.
@@ -21,6 +23,8 @@ The counts are the calibration frame's (full scale) and the sensor frame's, writ
 | tt vos=-0.0015 | stopped at 173.761 us |  |  |  |  |  |  |  |
 | tt vos=0.0015 | ran through | 81 | 0 | 40 | 37 | 0.8312 | 0.3579 | 15.985 |
 | slow_cold_high | ran through | 85 | -2 | 44 | 38 | 1.783 | 0.248 | 13.475 |
+| slow_bcs | ran through | 79 | 3 | 39 | 38 | 2.658 | 0.3297 | 14.704 |
+| fast_hot_low | ran through | 74 | 3 | 36 | 35 | 1.379 | 0.5394 | 20.182 |
 | tt sample 20001 | stopped at 801.259 us |  |  |  |  |  |  |  |
 | tt sample 20002 | ran through | 85 | 1 | 43 | 39 | 2.659 | 0.8777 | 1.660247e+01 |
 | tt sample 20003 | ran through | 80 | 1 | 40 | 38 | 1.585 | 0.4041 | 1.628291e+01 |
@@ -32,7 +36,7 @@ The counts are the calibration frame's (full scale) and the sensor frame's, writ
 | tt sample 20009 | ran through | 83 | 0 | 41 | 37 | 0.8014 | 0.3466 | 1.638638e+01 |
 | tt sample 20010 | ran through | 80 | 1 | 40 | 38 | 1.585 | 0.4041 | 1.565532e+01 |
 
-16 of 20 runs ran through.
+18 of 22 runs ran through.
 Stopped or failed: ss_cold vos=-0.0015, tt vos=-0.0015, tt sample 20001, tt sample 20006.
 The largest real-part error is 2.795 (tt).
 The largest phase error is 0.9636 (tt sample 20008).

@@ -151,4 +151,4 @@ The cause is the latch's regeneration inside one Newton solve. The strongarm's l
 
 Tried: the NOR latch was replaced by an inverter pair (0.5u/0.3u PMOS, 0.5u/0.13u NMOS) flipped by 1u/0.13u NMOS pull-downs on setp and setn, which has no series node. Copies of the ff_hot decks with only this change ran through (extracted core), reading 72 and 3 counts in the calibration frame, 35 and 34 in the sensor frame and 22.2 uA in both, the figures that the Sparse-solver run of ff_hot had given, and tt sample 2 passed its stop and was halted at 692 us. But tt sample 1 then stopped at 6.268 us, 18 ns after the second falling clock edge, with the same signature in two new latches at once (xchi and xclq, q at -1,522 V and qb at 384 V before the NaN). The latch topology only moved the stop, so it was not kept, and the comparator still has its NOR latch. A cure needs a latch that is never held at its switching point while its input crosses slowly, for example setp and setn driven by sharper stages, or the SR latch written as a code model; neither was tried.
 
-Mitigation: the channel bench runs with `.option xtrtol=3`, and `make stress` records its stop rate (doc/channel_stress.md, extracted core). It does not cure the runaway. With it the three corner runs at tt, ss_cold and ff_hot ran through, and at tt the counts did not move (81 and 1 in the calibration frame, 41 and 38 in the sensor frame, 2.795 %, 0.293 deg, 15.97 uA, the same as signoff sim channel at tt without it). ff_hot now reads 1.394 % and 0.627 deg, as the Sparse-solver run did. ss_cold reads 0.51 % against 2.85 % in the README's sign-off run, a change of about one sensor count that was not investigated. But runs that had passed now stop: ss_cold with -1.5 mV at 826.26 us, tt with -1.5 mV at 173.76 us, and seed-2 samples 1 and 6 at tt at 801.26 and 81.26 us. On the seven runs that the sign-off shares with the record (the three corners and the four forced offsets at ss_cold and ff_hot), the default setting had stopped two (both at ff_hot) and xtrtol=3 stopped one. The stops were not traced. Over the whole record (doc/channel_stress.md) 16 of 20 runs ran through, about the rate of the default setting on the sign-off (7 of 11). The record lacks the crossing corner fast_wcs, which was not started for lack of time.
+Mitigation: the channel bench runs with `.option xtrtol=3`, and `make stress` records its stop rate (doc/channel_stress.md, extracted core). It does not cure the runaway. With it the three corner runs at tt, ss_cold and ff_hot ran through, and at tt the counts did not move (81 and 1 in the calibration frame, 41 and 38 in the sensor frame, 2.795 %, 0.293 deg, 15.97 uA, the same as signoff sim channel at tt without it). ff_hot now reads 1.394 % and 0.627 deg, as the Sparse-solver run did. ss_cold reads 0.51 % against 2.85 % in the README's sign-off run, a change of about one sensor count that was not investigated. But runs that had passed now stop: ss_cold with -1.5 mV at 826.26 us, tt with -1.5 mV at 173.76 us, and seed-2 samples 1 and 6 at tt at 801.26 and 81.26 us. On the seven runs that the sign-off shares with the record (the three corners and the four forced offsets at ss_cold and ff_hot), the default setting had stopped two (both at ff_hot) and xtrtol=3 stopped one. The stops were not traced. Over the whole record (doc/channel_stress.md) 18 of 22 runs ran through, about the rate of the default setting on the sign-off (7 of 11). The record lacks the crossing corner fast_wcs, which was not started for lack of time.
