@@ -200,6 +200,15 @@ Review of the drawn core
      - Severity
      - Fix
      - Covered by
+   * - RC-1
+     - Four channel runs of the sign-off stop with 'timestep too small', so seven row figures
+       are missing at ff_hot and in the mismatch samples.
+     - blocks seven row figures
+     - traced to a comparator's SR latch flung out of the rails by one Newton update while it
+       flips, after which a PSP103 junction term returns a NaN (doc/notes.md); a latch with no
+       series node only moved the stop, and xtrtol=3 is kept as a measured mitigation
+     - make stress (doc/channel_stress.md, each run's outcome); the rows whose runs still stop
+       are listed in signoff/pending with the stop and a stand-in figure
    * - RC-2
      - Counts below full scale read up to 1.5 counts over the line through zero and the
        calibration count at tt on the extracted core.
@@ -212,3 +221,9 @@ Review of the drawn core
      - a wrong result given as valid
      - none yet; the usable range is recorded, and an overrange flag is a later mode
      - make transfer (doc/transfer.md)
+   * - RC-4
+     - No document gives the channel's supply current at the fast corner, which sets an array's
+       supply.
+     - undocumented figure
+     - the README gives the supply current at tt, ss_cold and ff_hot
+     - channel bench prints idd_ua at every corner of the sign-off

@@ -31,7 +31,8 @@ xdp nsp dn_b intp vdd sg13_lv_pmos w=1u l=0.5u ng=1
 * idle: the sink and the source both rest at vcm, so neither saturates off, and a step that starts
 * from rest moves the same charge as one that follows another. Resting at the rails put the nodes'
 * charge onto the integrator at the start of every run of steps, about 6 % of a step on the drawn core.
-* rst opens the sink's path in power-down and for the 86 ns frame reset, with no step pending
+* rst opens the sink's path for the 86 ns frame reset, with no step pending
+* in power-down up and dn are high, which opens both paths
 xir vcm rst ni0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xin1 ni0 up ni1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xin2 ni1 dn nsn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1

@@ -15,35 +15,39 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 ## Results
 
-The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69.95 um, 13,878 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml that instantiates it; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Every figure below comes from one run of `signoff run signoff/gwalock.toml`, made by .ci/run in a fresh clone of commit 8d55f76 on 2026-12-23 (SIGNOFF OPEN, 1019 s). A missed row, and a row whose run stopped, is also listed in signoff/pending with its reason.
+The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69.95 um, 13,878 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml that instantiates it; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Unless the source column says otherwise, every figure below comes from one run of `signoff run signoff/gwalock.toml` on the sources of commit aaafc4d on 2026-12-24 (SIGNOFF FAIL before its stops were listed in signoff/pending, 1431 s of spec runs), and the core's step from `signoff run signoff/core.toml` on the same sources (SIGNOFF PASS). A missed row, and a row whose run stopped, is also listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Real-part admittance error (function_tt, function, real_error) | at most 5 % | 2.80 % | 2.85 % | no figure (run stopped) | extracted core, signoff run |
-| Admittance phase error | at most 3 deg | 0.29 deg | 0.10 deg | no figure (run stopped) | extracted core, signoff run |
-| Real-part error, 4 mismatch samples at tt | at most 5 % | samples 1 and 2 stopped, 2.66 and 1.50 % | | | extracted core, signoff run |
-| Phase error, 4 mismatch samples at tt | at most 3 deg | samples 1 and 2 stopped, 0.88 and 1.05 deg | | | extracted core, signoff run |
+| Real-part admittance error (function_tt, function, real_error) | at most 5 % | no figure (run stopped at 71.26 us) | 0.65 % | 1.65 % | extracted core, signoff run |
+| Admittance phase error | at most 3 deg | no figure (run stopped) | 0.48 deg | 0.07 deg | extracted core, signoff run |
+| Real-part error, 4 mismatch samples at tt | at most 5 % | samples 1 and 3 read 0.80 and 0.41 %, samples 2 and 4 stopped | | | extracted core, signoff run |
+| Phase error, 4 mismatch samples at tt | at most 3 deg | samples 1 and 3 read 1.16 and 0.30 deg | | | extracted core, signoff run |
 | Input-referred noise at 10 kHz | at most 1 pA/rtHz | 0.60 | 0.55 | 0.70 | .noise, extracted core, signoff run |
-| TIA phase margin with the sensor | at least 55 deg | 99.4 | 105.0 | 86.2 | schematic, signoff run |
-| TIA phase margin with the calibration resistor | | 77.9 | 84.2 | 65.9 | schematic, signoff run |
-| OTA DC gain and GBW with Rf and the sensor | | 102.5 dB, 9.96 MHz | 102.6 dB, 9.19 MHz | 95.9 dB, 9.40 MHz | schematic, signoff run |
-| Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.8 | 83.8 | extracted core, loop broken between the core's cmo_i and pg_i, signoff run |
-| Integrator hold time constant (integrator_hold, own row) | at least 130 us | 214.5 | 279.8 | 169.2 | extracted core, signoff run |
-| Supply current while converting | at most 25 uA | 15.97 uA | | | extracted core, signoff run |
-| Power-down current | at most 20 nA | 2.43 nA | 1.20 nA | 18.5 nA | extracted core, signoff sim of d4bea7f |
+| TIA phase margin with the sensor | at least 55 deg | 99.0 | 104.5 | 85.9 | schematic, signoff run |
+| TIA phase margin with the calibration resistor | | 76.0 | 82.3 | 64.5 | schematic, signoff run |
+| OTA DC gain and GBW with Rf and the sensor | | 101.9 dB, 9.94 MHz | 101.8 dB, 9.17 MHz | 95.7 dB, 9.39 MHz | schematic, signoff run |
+| Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.6 | 83.7 | extracted core, loop broken between the core's cmo_i and pg_i, signoff run |
+| Integrator hold time constant (integrator_hold, own row) | at least 130 us | 214.1 | 279.8 | 168.7 | extracted core, signoff run |
+| Supply current while converting | at most 25 uA at tt | no figure (run stopped); 15.70 uA in the same deck without xtrtol=3 | 11.68 uA | 21.92 uA | extracted core, signoff run |
+| Power-down current | at most 20 nA at ff_hot | 2.43 nA | 1.20 nA | 18.27 nA | extracted core, signoff run at ff_hot; tt and ss_cold from `signoff sim ... powerdown` of d4bea7f |
 | Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | extracted core, signoff run |
-| TIA output at ready against its settled swing | at most 1 % | 0.16 % | 0.21 % | 0.11 % | extracted core, signoff run |
-| Bias start-up after a supply ramp | at most 20 us | 0 | 0.39 | 0 | schematic, signoff run |
+| TIA output at ready against its settled swing | at most 1 % | 0.10 % | 0.58 % | 0.15 % | extracted core, signoff run |
+| Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
-| Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 130.3 | 117.1 | 142.8 | extracted core, signoff run of core.toml in the same CI run (SIGNOFF PASS) |
-| Counts: calibration resistor, sensor I and Q | | 81, 41, 38 | 88, 46, 40 | no figure | extracted core, signoff run |
-| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | 2.85 and 1.76 % | 1.51 % and no figure (run stopped) | extracted core, signoff run |
-| Phase error with 1.5 mV forced at elec (offset_phase_error, own row) | at most 3 deg | | 0.10 and 0.83 deg | 0.20 deg and no figure (run stopped) | extracted core, signoff run |
-| I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.007 to 3.67 % | | | extracted core, signoff run |
+| Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 138.7 | 124.0 | 156.7 | extracted core, signoff run of core.toml |
+| Counts: calibration resistor, sensor I and Q | | no figure | 87, 45, 39 | 69, 34, 33 | extracted core, signoff run |
+| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | stopped and 0.56 % | stopped and 1.65 % | extracted core, signoff run |
+| Phase error with 1.5 mV forced at elec (offset_phase_error, own row) | at most 3 deg | | stopped and 0.46 deg | stopped and 0.07 deg | extracted core, signoff run |
+| I/Q gain mismatch, 10 samples (stretch) | at most 1 % | 0.20 to 3.99 % | | | extracted core, signoff run |
+| Usable input range, I path (residue-corrected within 1 % of full scale) | | 1.25 times full scale | at least 0.3 (run stopped) | at least 0.15 (run stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
+| Offset of the transfer line from 0.15 to 1 times full scale, I and Q | 0.15 count (budget) | 0.20 and -0.07 count | no fit (runs stopped) | no fit (runs stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 
-The stopped channel runs end with 'timestep too small' 15 ns after a falling clock edge, when Newton throws a comparator's SR latch out of the rails while it flips (doc/notes.md). The channel bench now runs with xtrtol=3, a mitigation whose stop rate doc/channel_stress.md records (make stress, outside CI), and the channel figures above predate it. At tt the calibration resistor counts 81 and the sensor 41 and 38, against 92, 46 and 42 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part, so the figures at tt and ss_cold are within a count of each other. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI.
+Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). The stops of this netlist are not traced yet. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate on the netlist before the power-down changes (make stress, outside CI, 4 of 22 runs stopped). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change.
 
-Supply current is taken over the sensor frame with the step reference included. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis.
+The calibration resistor counts about 80 at tt, against 92 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI before the latest power-down and step-source changes.
+
+Supply current is taken over the sensor frame with the step reference included, so it is larger at ff_hot, where the bias currents track rhigh. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis. Beyond its usable range the count falls short of the line through zero and the calibration count, with no flag (1.5 times full scale reads 2.5 counts low at tt), so inputs above full scale must be kept out by the sensor's design.
 
 ## Files
 
@@ -54,6 +58,7 @@ Supply current is taken over the sensor frame with the step reference included. 
 | rtl/gwalock_ctrl_bench.sv | the logic with one input and one output vector, for d_cosim |
 | benches/ | ngspice decks, one a bench; channel_post.py computes the admittance errors |
 | gwalock/calibration.py | single complex calibration and error arithmetic |
+| gwalock/stress.py | writer of the channel's stress record |
 | tests/ | pytest tests, the logic testbench and their cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | klayout.db scripts that draw the matched core and plot it |
@@ -94,4 +99,4 @@ and one runs the tests that CI runs, the pytest suite and `signoff run` whole on
 
 Both build the logic from source and make their Python environment in build/venv first, and `make test` draws the core into build/gds/gwalock_core.gds with KLayout (`make layout`). The GDS is never committed. `.ci/run` installs the system packages and then runs `make test`.
 
-Three targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores). `make transfer` converts ten frames on stepped resistors for each path at the three sign-off corners and writes doc/transfer.md (about 65 minutes a run at tt, six runs).
+Four targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores). `make stress` runs the channel at the sign-off corners, with the forced offsets, on ten mismatch samples under a second seed and at the crossing corners, and writes doc/channel_stress.md with every run's outcome (about 80 minutes on three cores). `make transfer` converts ten frames on stepped resistors for each path at the three sign-off corners and writes doc/transfer.md (about 65 minutes a run at tt, six runs).
