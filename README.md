@@ -15,7 +15,7 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 ## Results
 
-The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69.95 um, 13,878 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml that instantiates it; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Unless the source column says otherwise, every figure below comes from one run of `signoff run signoff/gwalock.toml` on the sources of commit aaafc4d on 2026-12-24 (SIGNOFF FAIL before its stops were listed in signoff/pending, 1431 s of spec runs), and the core's step from `signoff run signoff/core.toml` on the same sources (SIGNOFF PASS). A missed row, and a row whose run stopped, is also listed in signoff/pending with its reason.
+The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69.95 um, 13,878 um2) and is simulated from its extracted netlist (capacitance only) in every bench of signoff/gwalock.toml that instantiates it; the other blocks are schematics with estimated wire loads. The runs use ngspice 45 with the kit's typical, slow-cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast-hot (ff, 1.32 V, 70 C, bcs) corners. Unless the source column says otherwise, every figure below comes from one run of `signoff run signoff/gwalock.toml` on the sources of commit aaafc4d on 2026-12-24 (SIGNOFF FAIL before its stops were listed in signoff/pending, 1431 s of spec runs), and the core's step from `signoff run signoff/core.toml` on the same sources (SIGNOFF PASS). The clean-clone run of .ci/run on commit 500ca8b (SIGNOFF OPEN, 1488 s) gave the same figures and the same stops. A missed row, and a row whose run stopped, is also listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
