@@ -50,8 +50,8 @@ xnchop1 chop chop_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xnchop2 chop pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * step switches, all closed in power-down (up = dn = 1, up_b = dn_b = 0)
-* the integrator nodes are held at vss then, so the step sink sees no drain voltage, and the
-* idle pull-downs' gates are low, which saves their 1.2 nA of gate leakage each at ff_hot
+* the integrator nodes are held at vss then, so the step sink sees no drain voltage, and
+* up = dn = 1 opens the integrator's idle paths of the sink and the source
 xpupib1 nupib pd vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 xpupib2 up_i_b upil nupib vdd sg13_lv_pmos w=0.6u l=0.25u ng=1
 xnupib1 up_i_b upil vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
