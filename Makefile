@@ -8,6 +8,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/gwalock_ctrl.sv
 BENCH_RTL := rtl/gwalock_ctrl_bench.sv
+TB := rtl/tb/ctrl_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim logic layout channel test pytest signoff crossings stress transfer clean-rtl
@@ -19,8 +20,8 @@ cosim: $(BUILD)/gwalock_ctrl.vvp
 $(BUILD)/gwalock_ctrl.vvp: $(RTL) $(BENCH_RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s gwalock_ctrl_bench -o $@ $(RTL) $(BENCH_RTL)
 
-$(BUILD)/ctrl_tb.vvp: $(RTL) tests/ctrl_tb.sv | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL) tests/ctrl_tb.sv
+$(BUILD)/ctrl_tb.vvp: $(RTL) $(TB) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL) $(TB)
 
 # prints failures = N and unknown_outputs = N, and fails on either
 logic: $(BUILD)/ctrl_tb.vvp
