@@ -1,10 +1,12 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
 FIGURES = ("failures", "unknown_outputs")
 
 
@@ -19,9 +21,24 @@ def read_figures(text):
     return figures
 
 
+def failed_checks(text):
+    return set(re.findall(r"(?m)^FAIL (\w+)", text))
+
+
 def run_logic(*settings):
     return subprocess.run(["make", "-s", "-C", str(ROOT), "logic", *settings],
                           capture_output=True, text=True, timeout=600)
+
+
+def run_on_copy(tmp_path, source):
+    (tmp_path / "gwalock_ctrl.sv").write_text(source)
+    return run_logic(f"RTL={tmp_path / 'gwalock_ctrl.sv'}", f"BUILD={tmp_path / 'build'}")
+
+
+def run_with_patch(tmp_path, patch):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(FAULTS / patch)], check=True)
+    return run_logic(f"RTL={tmp_path / 'rtl/gwalock_ctrl.sv'}", f"BUILD={tmp_path / 'build'}")
 
 
 def test_testbench_and_reset_pass():
@@ -29,6 +46,7 @@ def test_testbench_and_reset_pass():
     figures = read_figures(result.stdout)
     assert figures == {"failures": 0, "unknown_outputs": 0}, result.stdout
     assert result.returncode == 0, result.stderr
+    assert "sign_convention: 80 nA at 90 deg" in result.stdout
 
 
 def test_cosim_wrapper_builds():
@@ -49,21 +67,46 @@ def test_garbled_output_is_refused(text):
         read_figures(text)
 
 
-@pytest.mark.parametrize("original, broken", [
-    # last decision of the frame left out of the count
-    ("count_i <= acc_i + 9'(step_i);", "count_i <= acc_i;"),
-    # decision at an inner ref_q edge stepped and counted
-    ("if (!ref_q_edge) begin", "if (1'b1) begin"),
-    # i decision at the frame's last edge dropped instead of counted
-    ("count_i <= acc_i + 9'(step_i);", "count_i <= acc_i + (ref_i_edge ? 9'd0 : 9'(step_i));"),
-    # an output left out of the reset
-    ("            rstl <= 1'b0;\n", ""),
+@pytest.mark.parametrize("original, broken, checks", [
+    ("loil <= !ref_i ^ next_chop;", "loil <= ref_i ^ next_chop;", {"lo_chop", "sign_convention"}),
+    ("loql <= ref_q ^ next_chop;", "loql <= !ref_q ^ next_chop;", {"lo_chop", "sign_convention"}),
+    ("ref_i_rise ? !chopl : chopl;", "chopl;", {"lo_chop"}),
+    ("count_i <= acc_i + 9'(step_i);", "count_i <= acc_i;", {"count", "frame_end_priority"}),
+    ("if (!ref_q_edge) begin", "if (1'b1) begin", {"drop_rule"}),
+    ("if (!ref_i_edge) begin", "if (1'b1) begin", {"drop_rule"}),
+    # steps held until the next decision
+    ("            upil <= 1'b0;\n            dnil <= 1'b0;\n            upql <= 1'b0;\n            dnql <= 1'b0;\n\n",
+     "            upql <= 1'b0;\n            dnql <= 1'b0;\n\n", {"one_step"}),
+    ("FRAME_CLOCKS = 160", "FRAME_CLOCKS = 159", {"frame"}),
+    ("frame_start = ready && !pd", "frame_start = !pd", {"frame"}),
+    ("valid <= counting && frame_end;", "valid <= frame_end;", {"power_down", "power_down_mid_frame"}),
+    ("end else if (pd || frame_end) begin", "end else if (frame_end) begin", {"power_down_mid_frame"}),
+    ("BIAS_DELAY = 1", "BIAS_DELAY = 2", {"wake_up"}),
+    ("CLAMP_DELAY = 3", "CLAMP_DELAY = 2", {"wake_up"}),
+    ("READY_DELAY = 6", "READY_DELAY = 5", {"wake_up"}),
 ])
-def test_broken_logic_fails(tmp_path, original, broken):
+def test_broken_logic_fails_its_case(tmp_path, original, broken, checks):
     source = (ROOT / "rtl/gwalock_ctrl.sv").read_text()
-    assert original in source
-    (tmp_path / "gwalock_ctrl.sv").write_text(source.replace(original, broken, 1))
-    result = run_logic(f"RTL={tmp_path / 'gwalock_ctrl.sv'}", f"BUILD={tmp_path}")
-    figures = read_figures(result.stdout)
-    assert figures["failures"] + figures["unknown_outputs"] > 0
+    assert source.count(original) == 1
+    result = run_on_copy(tmp_path, source.replace(original, broken))
+    assert read_figures(result.stdout)["failures"] > 0
+    assert checks <= failed_checks(result.stdout), result.stdout
     assert result.returncode != 0
+
+
+def test_register_out_of_reset_is_unknown(tmp_path):
+    result = run_with_patch(tmp_path, "ctrl_count_q_reset.patch")
+    assert read_figures(result.stdout)["unknown_outputs"] > 0
+    assert result.returncode != 0
+
+
+def test_planted_frame_end_drop_is_caught(tmp_path):
+    result = run_with_patch(tmp_path, "ctrl_frame_end_drop.patch")
+    assert read_figures(result.stdout)["failures"] > 0
+    assert "frame_end_priority" in failed_checks(result.stdout)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("patch", ["ctrl_count_q_reset.patch", "ctrl_frame_end_drop.patch"])
+def test_fault_patches_say_so(patch):
+    assert (FAULTS / patch).read_text().startswith("Deliberate test bug:")
