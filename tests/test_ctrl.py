@@ -91,20 +91,26 @@ def test_broken_logic_fails_its_case(tmp_path, original, broken, checks):
     result = run_on_copy(tmp_path, source.replace(original, broken))
     assert read_figures(result.stdout)["failures"] > 0
     assert checks <= failed_checks(result.stdout), result.stdout
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stderr
 
 
 def test_register_out_of_reset_is_unknown(tmp_path):
     result = run_with_patch(tmp_path, "ctrl_count_q_reset.patch")
     assert read_figures(result.stdout)["unknown_outputs"] > 0
-    assert result.returncode != 0
 
 
 def test_planted_frame_end_drop_is_caught(tmp_path):
     result = run_with_patch(tmp_path, "ctrl_frame_end_drop.patch")
     assert read_figures(result.stdout)["failures"] > 0
     assert "frame_end_priority" in failed_checks(result.stdout)
+
+
+def test_logic_that_does_not_build_fails(tmp_path):
+    source = (ROOT / "rtl/gwalock_ctrl.sv").read_text()
+    result = run_on_copy(tmp_path, source.replace("endmodule", ""))
     assert result.returncode != 0
+    with pytest.raises(ValueError):
+        read_figures(result.stdout)
 
 
 @pytest.mark.parametrize("patch", ["ctrl_count_q_reset.patch", "ctrl_frame_end_drop.patch"])
