@@ -30,13 +30,15 @@ Review of the plan
      - blocks phase_error
      - lo_i = NOT ref_i XOR chop and lo_q = ref_q XOR chop, made in rtl/gwalock_ctrl.sv
      - tests/test_calibration.py (a capacitor alone counts positive on Q, a resistor alone on I);
-       tests/ctrl_tb.sv checks both lo equations every clock; row phase_error
+       rtl/tb/ctrl_tb.sv checks both lo equations every clock, and its case sign_convention
+       reads a resistor alone positive on count_i, a capacitor alone positive on count_q and a
+       lagging current negative on count_q; row phase_error
    * - DR-3
      - The step decided at a frame's last falling edge lands after the reset, which leaves up to
        1.2 counts of residue.
      - blocks function
      - the last decision is counted in the closing frame and its step suppressed
-     - tests/ctrl_tb.sv (every count equals the steps moved plus the last decision, and no step
+     - rtl/tb/ctrl_tb.sv (every count equals the steps moved plus the last decision, and no step
        at the frame end); channel bench
    * - DR-4
      - The calibration's imaginary residue rotates the single complex factor, 0.55 to 0.76 % on
@@ -56,8 +58,9 @@ Review of the plan
        integrator swing.
      - degrades margin at ff_hot
      - a step pending at the path's own reference edge is dropped, neither moved nor counted
-     - tests/ctrl_tb.sv (drop rule, 42 drops in its run); channel bench prints the largest swing
-       of each integrator node
+     - rtl/tb/ctrl_tb.sv (case drop_rule, a decision forced at an inner edge of each path, and
+       36 decisions dropped on each path in `make logic` on f0d4570); channel bench prints the
+       largest swing of each integrator node
    * - DR-7
      - With vcm_int at 0.55 V the multiplier's NMOS pair cannot keep its tails and drains in
        saturation at both ss_cold and ff_hot.
@@ -138,8 +141,10 @@ Second review of the plan
        last decision leaves 1.1 counts of residue.
      - degrades real_error margin
      - the frame-end rule takes priority over the drop rule
-     - tests/ctrl_tb.sv forces a lower I decision at the last edge of a frame and checks that it
-       is counted and not stepped
+     - rtl/tb/ctrl_tb.sv case frame_end_priority: the I integrator is set just inside the lower
+       threshold at the second-last decision and crosses it at the last, which must be counted
+       and not stepped; the planted logic fault (tests/faults/ctrl_frame_end_drop.patch) breaks
+       this rule and logic_bench catches it
 
 Review of the first cut
 -----------------------

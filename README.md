@@ -56,10 +56,11 @@ Supply current is taken over the sensor frame with the step reference included, 
 | spice/ | one subcircuit a block: OTA, TIA, multiplier, integrator, matched core, comparator, bias, drivers, analog top |
 | rtl/gwalock_ctrl.sv | control logic: frame, counters, lo and chop, steps, wake-up |
 | rtl/gwalock_ctrl_bench.sv | the logic with one input and one output vector, for d_cosim |
+| rtl/tb/ctrl_tb.sv | self-checking testbench of the logic around a model of both paths, and the reset test (`make logic`) |
 | benches/ | ngspice decks, one a bench; channel_post.py computes the admittance errors |
 | gwalock/calibration.py | single complex calibration and error arithmetic |
 | gwalock/stress.py | writer of the channel's stress record |
-| tests/ | pytest tests, the logic testbench and their cases |
+| tests/ | pytest tests, their cases, and the fault patches under tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | klayout.db scripts that draw the matched core and plot it |
 | crossings/ | the crossing corners run outside CI, and the writer of their table |

@@ -205,3 +205,6 @@ What is left is a smaller bend of the same sign, within 0.2 count at tt and larg
 The ten-frame transfer runs stop as the channel runs do, 10 to 15 ns after a falling clock edge while the latches flip, with 'cause unrecorded'. On the core of 01f64fb the I pass at tt stopped at 1666.26 us after four frames and the Q pass at 288.76 us before its first frame; a copy of the Q deck with `.option xtrtol=3` stopped at 2786.26 us after six. With the step sources resting at vcm, the I pass at tt stopped at 3728.76 us after nine frames, a copy of the Q pass with xtrtol=3 at 253.76 us, the I pass at ss_cold at 1368.77 us after three frames, and the I pass at ff_hot at 141.27 us. A seven-frame copy of the Q pass at tt with the deck's own options ran through. With a stop every few milliseconds of simulated time, a ten-frame run of 4 ms seldom reaches its end, so the later frames were taken from seven-frame copies (2.832 ms), which cover the fit from 0.15 to 1 times full scale but not the range beyond. Nothing here was changed to avoid the stops, which are the channel's own.
 
 The frames share one run because every run pays for its wake-up and its own calibration frame, so one input a run would double the simulated time, and because every frame of a run is read against the same calibration on the same instance. A stop then costs the frames after it, which the seven-frame copies limit.
+
+## Logic bench gave no figure when its testbench failed
+With the planted logic fault applied (tests/faults/ctrl_frame_end_drop.patch), the fault's copy of the logic_bench row ended in an error rather than a miss: `make logic` then exited with 2 because it failed on a non-zero figure, and signoff reads a failed command as a run with no value, so the fault would not have counted as caught. Fix: `make logic` fails only when a figure is missing and leaves the judgement to the limits. `signoff sim signoff/gwalock.toml logic` on the patched tree of f0d4570 then read failures = 5 and missed logic_bench, and the clean tree read 0 and 0.
