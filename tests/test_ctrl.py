@@ -99,6 +99,15 @@ def test_register_out_of_reset_is_unknown(tmp_path):
     assert read_figures(result.stdout)["unknown_outputs"] > 0
 
 
+def test_unknown_output_at_the_first_edge_is_counted(tmp_path):
+    source = (ROOT / "rtl/gwalock_ctrl.sv").read_text()
+    original = "            rstl <= 1'b0;\n"
+    assert source.count(original) == 1
+    result = run_on_copy(tmp_path, source.replace(original, ""))
+    # rstl is unknown until the first rising edge after the release, and known from then on
+    assert read_figures(result.stdout)["unknown_outputs"] == 1
+
+
 def test_planted_frame_end_drop_is_caught(tmp_path):
     result = run_with_patch(tmp_path, "ctrl_frame_end_drop.patch")
     assert read_figures(result.stdout)["failures"] > 0

@@ -27,6 +27,9 @@ module ctrl_tb;
 
     gwalock_ctrl dut (.*);
 
+    wire [29:0] all_outputs = {pdl, clampl, loil, loql, chopl, upil, dnil, upql, dnql, rstl, ready, valid,
+                               count_i, count_q};
+
     int failures = 0;
     int unknown_outputs = 0;
     string failed_checks[$];
@@ -124,12 +127,10 @@ module ctrl_tb;
     int released_edges = 0;
 
     always @(clk) begin
-        logic [29:0] outputs;
         if (rst_n === 1'b1) begin
-            outputs = {pdl, clampl, loil, loql, chopl, upil, dnil, upql, dnql, rstl, ready, valid, count_i, count_q};
             released_edges++;
-            foreach (outputs[bit_index])
-                if ($isunknown(outputs[bit_index]))
+            foreach (all_outputs[bit_index])
+                if ($isunknown(all_outputs[bit_index]))
                     unknown_outputs++;
         end
     end
@@ -326,7 +327,7 @@ module ctrl_tb;
 
     task automatic reset_from_power_up();
         repeat (3) next_edge();
-        if ($isunknown({pdl, clampl, loil, loql, chopl, upil, dnil, upql, dnql, rstl, ready, valid, count_i, count_q}))
+        if ($isunknown(all_outputs))
             fail("reset", "unknown output while rst_n is low");
         if ({pdl, clampl, ready, valid, rstl, upil, dnil, upql, dnql} !== 9'b110000000)
             fail("reset", $sformatf("pdl clampl ready valid rstl %b%b%b%b%b while rst_n is low",
@@ -356,7 +357,7 @@ module ctrl_tb;
         end
     endtask
 
-    // the frame starts at the first ref_i rise seen with ready set, valid comes 160 clocks later for one clock
+    // the frame starts at the first ref_i rise seen with ready set, and valid follows 160 clocks later
     task automatic first_frame_after_ready(input string check);
         logic previous_ref, armed;
         int clocks = 0;
@@ -402,7 +403,7 @@ module ctrl_tb;
             fail("sign_convention", $sformatf("a lagging current gives count_q %0d", frame_q));
     endtask
 
-    // a decision at the path's own reference edge stepping a frame is neither moved nor counted
+    // a decision at the path's own reference edge inside a frame is neither moved nor counted
     task automatic drop_rule_inside_frame();
         start_input("drop_rule", 40.0, 45.0);
 
@@ -431,8 +432,8 @@ module ctrl_tb;
                                         signed_count(count_q), closing_steps_i, closing_steps_q));
     endtask
 
-    // DR-18: the i integrator just stepping the lower threshold at the second-last decision crosses it at the
-    // last, where ref_i rises with the frame end; that decision must be counted and not stepped
+    // DR-18: the i integrator, just inside the lower threshold at the second-last decision, crosses it
+    // at the last, where ref_i rises with the frame end; that decision is counted and not stepped
     task automatic frame_end_priority();
         start_input("frame_end_priority", 90.0, 90.0);
         wait_position("frame_end_priority", FRAME_CLOCKS - 2);
