@@ -207,4 +207,4 @@ The ten-frame transfer runs stop as the channel runs do, 10 to 15 ns after a fal
 The frames share one run because every run pays for its wake-up and its own calibration frame, so one input a run would double the simulated time, and because every frame of a run is read against the same calibration on the same instance. A stop then costs the frames after it, which the seven-frame copies limit.
 
 ## Logic bench gave no figure when its testbench failed
-With the planted logic fault applied (tests/faults/ctrl_frame_end_drop.patch), the fault's copy of the logic_bench row ended in an error rather than a miss: `make logic` then exited with 2 because it failed on a non-zero figure, and signoff reads a failed command as a run with no value, so the fault would not have counted as caught. Fix: `make logic` fails only when a figure is missing and leaves the judgement to the limits. `signoff sim signoff/gwalock.toml logic` on the patched tree of f0d4570 then read failures = 5 and missed logic_bench, and the clean tree read 0 and 0.
+With the planted logic fault applied (tests/faults/ctrl_frame_end_drop.patch), the fault's copy of the logic_bench row ended in an error rather than a miss: `make logic` then exited with 2 because it failed on a non-zero figure, and signoff reads a failed command as a run with no value, so the fault would not have counted as caught. Fix: `make logic` fails only when a figure is missing and leaves the judgement to the limits. `signoff sim signoff/gwalock.toml logic` on the patched tree of f0d4570 then read failures = 5 and missed logic_bench, the clean tree read 0 and 0, and the copy that `signoff run --only faults` planted on b4bceab missed logic_bench with 5 as well.
