@@ -10,7 +10,7 @@ RTL := rtl/gwalock_ctrl.sv
 BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout channel test pytest signoff crossings stress transfer clean-rtl
+.PHONY: all cosim logic layout channel flow test pytest signoff crossings stress transfer clean-rtl
 
 all: cosim logic
 
@@ -49,6 +49,11 @@ $(VENV)/ok: requirements.txt
 # the main job: one conversion at typical, counts and errors
 channel: cosim $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml channel --corner tt --samples 0
+
+# the control logic through the stock OpenROAD flow at the slow and fast corners, in build/flow
+# about 2 minutes on NUM_CORES=2, the default
+flow:
+	flow/run
 
 pytest: cosim $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q
