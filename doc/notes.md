@@ -205,3 +205,8 @@ What is left is a smaller bend of the same sign, within 0.2 count at tt and larg
 The ten-frame transfer runs stop as the channel runs do, 10 to 15 ns after a falling clock edge while the latches flip, with 'cause unrecorded'. On the core of 01f64fb the I pass at tt stopped at 1666.26 us after four frames and the Q pass at 288.76 us before its first frame; a copy of the Q deck with `.option xtrtol=3` stopped at 2786.26 us after six. With the step sources resting at vcm, the I pass at tt stopped at 3728.76 us after nine frames, a copy of the Q pass with xtrtol=3 at 253.76 us, the I pass at ss_cold at 1368.77 us after three frames, and the I pass at ff_hot at 141.27 us. A seven-frame copy of the Q pass at tt with the deck's own options ran through. With a stop every few milliseconds of simulated time, a ten-frame run of 4 ms seldom reaches its end, so the later frames were taken from seven-frame copies (2.832 ms), which cover the fit from 0.15 to 1 times full scale but not the range beyond. Nothing here was changed to avoid the stops, which are the channel's own.
 
 The frames share one run because every run pays for its wake-up and its own calibration frame, so one input a run would double the simulated time, and because every frame of a run is read against the same calibration on the same instance. A stop then costs the frames after it, which the seven-frame copies limit.
+
+## Flow: clock tree root over the fanout limit
+The first run of flow/run with CTS_BUF_DISTANCE at 100 um routed clean and met setup and hold at both corners, but the tree builder hung all 16 leaf buffers on the root buffer (clkbuf_0_clk, sg13g2_buf_8), against the Liberty fanout limit of 8, and 6_finish.rpt listed it as the one fanout violation. The sinks span about 100 by 130 um, so at 100 um the H-tree's branches got no buffer of their own. Fix: CTS_BUF_DISTANCE of 50 um, which builds the tree from 27 buffers with no fanout violation. The slack figures moved by less than 0.1 ns.
+
+The SDC times pd and rst_n as inputs launched on the falling clock edge, as the references are. The logic has no synchroniser on pd or on the release of rst_n, so the recovery and removal checks of the flow hold only if the chip drives both from clk.
