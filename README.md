@@ -49,6 +49,8 @@ The calibration resistor counts about 80 at tt, against 92 in the plan; doc/note
 
 Supply current is taken over the sensor frame with the step reference included, so it is larger at ff_hot, where the bias currents track rhigh. The noise figure is a .noise estimate with the choppers held static, since ngspice has no periodic noise analysis. Beyond its usable range the count falls short of the line through zero and the calibration count, with no flag (1.5 times full scale reads 2.5 counts low at tt), so inputs above full scale must be kept out by the sensor's design.
 
+`make flow` (flow/run, the flow bench) takes the control logic through the kit's stock OpenROAD flow in about 2 minutes on two cores, and times the routed block at the slow and fast Liberty corners with a 5 % derate. The run of `signoff sim signoff/gwalock.toml flow` on commit 65fcecc (87 s) read a worst setup slack of 623.46 ns (slow corner, an output against its quarter-period budget), a worst hold slack of 0.1721 ns (fast corner) and 0 violations after detailed routing.
+
 ## Files
 
 | Path | Contents |
@@ -59,6 +61,8 @@ Supply current is taken over the sensor frame with the step reference included, 
 | benches/ | ngspice decks, one a bench; channel_post.py computes the admittance errors |
 | gwalock/calibration.py | single complex calibration and error arithmetic |
 | gwalock/stress.py | writer of the channel's stress record |
+| gwalock/flow_figures.py | reader of the flow's slack and route reports |
+| flow/ | script, configuration and SDC that take the control logic through the stock OpenROAD flow |
 | tests/ | pytest tests, the logic testbench and their cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | klayout.db scripts that draw the matched core and plot it |
