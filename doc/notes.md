@@ -208,3 +208,8 @@ The frames share one run because every run pays for its wake-up and its own cali
 
 ## Logic bench gave no figure when its testbench failed
 With the planted logic fault applied (tests/faults/ctrl_frame_end_drop.patch), the fault's copy of the logic_bench row ended in an error rather than a miss: `make logic` then exited with 2 because it failed on a non-zero figure, and signoff reads a failed command as a run with no value, so the fault would not have counted as caught. Fix: `make logic` fails only when a figure is missing and leaves the judgement to the limits. `signoff sim signoff/gwalock.toml logic` on the patched tree of f0d4570 then read failures = 5 and missed logic_bench, the clean tree read 0 and 0, and the copy that `signoff run --only faults` planted on b4bceab missed logic_bench with 5 as well.
+
+## Flow: clock tree root over the fanout limit
+The first run of flow/run with CTS_BUF_DISTANCE at 100 um routed clean and met setup and hold at both corners, but the tree builder hung all 16 leaf buffers on the root buffer (clkbuf_0_clk, sg13g2_buf_8), against the Liberty fanout limit of 8, and 6_finish.rpt listed it as the one fanout violation. The sinks span about 100 by 130 um, so at 100 um the H-tree's branches got no buffer of their own. Fix: CTS_BUF_DISTANCE of 50 um, which builds the tree from 27 buffers with no fanout violation. The slack figures moved by less than 0.1 ns.
+
+The SDC times pd and rst_n as inputs launched on the falling clock edge, as the references are. The logic has no synchroniser on pd or on the release of rst_n, so the recovery and removal checks of the flow hold only if the chip drives both from clk.
