@@ -11,7 +11,7 @@ BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 TB := rtl/tb/ctrl_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout channel flow test pytest signoff crossings stress transfer clean-rtl
+.PHONY: all cosim logic layout channel flow plots test pytest signoff crossings stress transfer clean-rtl
 
 all: cosim logic
 
@@ -123,6 +123,19 @@ transfer: cosim layout $(VENV)/ok
 	$(VENV)/bin/python records/transfer.py --corners $(TRANSFER_CORNERS) --output doc/transfer.md \
 		--runs "build/transfer/runs=make transfer at $$(git describe --always --dirty)" \
 		--steps "build/transfer/iq_gain=iq_gain of make transfer at $$(git describe --always --dirty)"
+
+# datasheet plots, outside CI: the channel at tt and the tia loop at the three corners
+PLOT_RUNS := build/plots
+
+plots: cosim layout $(VENV)/ok
+	rm -rf $(PLOT_RUNS)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml tia_loop \
+		--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/tia
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml channel \
+		--corner tt --samples 0 --out $(PLOT_RUNS)/channel
+	$(VENV)/bin/python -m gwalock.plots --channel $(PLOT_RUNS)/channel/spec/channel/tt \
+		--tia-loop $(PLOT_RUNS)/tia/spec/tia_loop --output doc \
+		--run "make plots at $$(git describe --always --dirty)"
 
 # what CI runs
 test: pytest signoff

@@ -149,5 +149,8 @@ foreach node intp_i intn_i intp_q intn_q
   meas tran min_$node min v(xafe.$node) from=30u to=826u
   meas tran mean_$node avg v(xafe.$node) from=30u to=826u
 end
+
+* integrator differentials for the datasheet's plot
+wrdata integrators.txt v(xafe.intp_i)-v(xafe.intn_i) v(xafe.intp_q)-v(xafe.intn_q)
 .endc
 .end

@@ -88,6 +88,9 @@ foreach case 1 2
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tmag = db(t)
   let tph = 180 / pi * cph(t)
+  if $case = 1
+    wrdata loop_gain.txt tmag tph
+  end
 
   * first unity crossing, interpolated on log frequency
   let n = length(tmag)
