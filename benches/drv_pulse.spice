@@ -33,7 +33,7 @@ rdi dns dnil 1k
 rdq dns dnql 1k
 
 xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
-+ lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b
++ lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b hold hold_b
 + vdrv vss gwalock_drv
 
 * switch loads: the core, biased at its working point with its step mirrors off

@@ -15,7 +15,7 @@ xbias pd pd_b istep ib_tia ib_mi ib_mq vstn vstp vcm vthp vthn vdd vss gwalock_b
 * switch drivers
 xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
 + lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b
-+ vdd vss gwalock_drv
++ hold hold_b vdd vss gwalock_drv
 
 * transimpedance stage, output joined to the feedback network
 xtia elec vref vclamp vtia vtia ib_tia clamp clamp_b vdd vss gwalock_tia
@@ -39,6 +39,14 @@ xdqp1 intp_q pd nip_q vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdqp2 nip_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdqn1 intn_q pd nin_q vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdqn2 nin_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* wake-up precharge to vclamp between the pd release and the clamp release
+* from vss the loads alone leave the integrators about 90 mV low at ready at ss_cold
+* rst shorts each pair in that phase, so one transmission gate a path serves both sides
+xwin intp_i hold vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xwip intp_i hold_b vclamp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xwqn intp_q hold vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xwqp intp_q hold_b vclamp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * threshold comparators, the lower ones with swapped inputs
 xchi intp_i intn_i vthp vthn clkc hi_i hib_i vdd vss gwalock_cmp

@@ -8,8 +8,8 @@ xpb pb pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
 * core nmos, one unit against eight in weak inversion
 * pd switches are minimum length: the halo makes them leak far less than long devices
-* the eight sit behind one, since off they leak 60 nA at ff_hot; that switch is a stack of two,
-* because pb rests at vdd in power-down
+* the eight sit behind one, since off they leak 60 nA at ff_hot
+* that switch is a stack of two, because pb rests at vdd in power-down
 xfs pb pd_b nfs vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xfs2 nfs pd_b nd vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xna nb nb vss vss sg13_lv_nmos w=4u l=4u ng=1

@@ -1,7 +1,7 @@
 * switch drivers, comparator clock and frame reset one-shot
 
 .subckt gwalock_drv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
-+ lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b vdd vss
++ lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b hold hold_b vdd vss
 
 * minimum nmos and 0.25u pmos, the least off and gate leakage at ff_hot for a 400 kHz clock
 * a stage whose output is high in power-down has two stacked nmos, one whose output is low a 0.5u pmos
@@ -127,6 +127,10 @@ xpor2 rst hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xnor1 rst shot_b or_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xnor2 or_mid hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
+* hold, high between the pd release and the clamp release
+xnhd hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xphd hold hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
+
 xnrst rst_b rst nrst vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xnrst2 nrst rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xprst rst_b rst vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
@@ -142,6 +146,7 @@ cw7 chop vss 10f
 cw8 chop_b vss 10f
 cw9 rst vss 10f
 cw10 rst_b vss 10f
+cw50 hold vss 5f
 cw11 rs_rc vss 5f
 cw12 up_i vss 5f
 cw13 up_i_b vss 5f

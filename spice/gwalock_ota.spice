@@ -16,7 +16,7 @@ xpb fl inn tail tail sg13_lv_pmos w=200u l=1u ng=20
 
 * folding sinks, self-biased from the left branch
 * strong inversion keeps their gm near 0.3 of the pair's, so their 1 mV vt mismatch
-* adds 0.27 mV sigma at the input; more area would pull the mirror pole under 5 MHz
+* adds 0.27 mV sigma at the input, and more area would pull the mirror pole under 5 MHz
 xna fl vl vss vss sg13_lv_nmos w=2u l=16u ng=1
 xnb fr vl vss vss sg13_lv_nmos w=2u l=16u ng=1
 
@@ -34,7 +34,7 @@ xpc vcn ib vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 xdc vcn vcn vbn vss sg13_lv_nmos w=4u l=1u ng=1
 xdn vbn vbn vss vss sg13_lv_nmos w=1u l=8u ng=1
 
-* output stage, 4 uA; l=1u holds its power-down leakage near 1 nA at ff_hot
+* output stage, 4 uA, with l=1u for a power-down leakage near 1 nA at ff_hot
 * the header stacks a second off device on it in power-down, which takes that to about 0.3 nA
 xph so clamp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xpo out o1 so vdd sg13_lv_pmos w=20u l=1u ng=4

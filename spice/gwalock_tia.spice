@@ -20,7 +20,7 @@ xr8 r7 elec vss rhigh w=0.5e-6 l=38.3e-6 b=0
 * cf 1 pF, top plate on the summing node
 xcf elec vfb cap_cmim w=25.8e-6 l=25.8e-6
 
-* clamp to vclamp in power-down; vo is joined to vfb in gwalock_afe
+* clamp to vclamp in power-down, with vo joined to vfb in gwalock_afe
 xcen elec clamp vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcep elec clamp_b vclamp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcfn vfb clamp vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
