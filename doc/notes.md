@@ -144,6 +144,16 @@ With the integrators held at vss, the quad held closed (lo = 1) and rst held hig
 ## Power-down: integrators start a wake-up from vss
 Holding the integrator nodes at vss in power-down leaves the CMFB to raise them after a pd release. In a copy of the ss_cold wakeup deck of the signoff run of d4bea7f, with the integrator nodes saved, the I integrator's common mode was still 120.5 mV below its value at 120 us when ready rose, against 6.7 mV in the same copy of the run on 01f64fb, where the nodes rested near 0.64 V through the bench's power-down. The wakeup rows do not see it, but a frame that starts at the first ref_i edge after ready would begin with the integrators low, where the multiplier's gain falls at ss_cold (see the headroom notes). Two mitigations were tried on copies. Tying each integrator node to vcm through a switch closed while clamped (vcm is vss in power-down) raised the power-down current to 19.6 nA at ff_hot. Two series PMOS per node from vcm, closed only between the pd release and the clamp release, kept 18.55 nA but left the common mode 117.7 mV low at ready, so the clamp phase is too short for vcm to pull 12 pF up through the string. Not fixed yet. It is listed in signoff/pending (powerdown-wakeup).
 
+Fix: between the pd release and the clamp release (the drivers' new output hold, high while clamped and awake), a transmission gate on each path ties the integrator to vclamp, which is low impedance and at 0.6 V. rst shorts each pair in that phase, so one gate a path charges both sides. In power-down the gates are open and leak about 1.2 nA at ff_hot from vclamp into the held nodes (the powerdown bench's clamp current moved from -79.99 to -78.75 nA), not from vdd. Copies of the signoff wakeup decks with the integrator nodes saved (`signoff sim signoff/gwalock.toml wakeup`, schematic of the blocks and extracted core, on 97a0500 and with the previous analog top and drivers spliced in) gave the common mode at ready against its value at 155 us:
+
+| Corner | From vss (before) | Precharged to vclamp | TIA error at ready, before and after |
+|---|---|---|---|
+| tt | 8 mV high | 37 to 41 mV high | 0.10 and 0.18 % |
+| ss_cold | 87 to 93 mV low | 19 to 26 mV high | 0.58 and 0.28 % |
+| ff_hot | 57 mV high | 56 to 57 mV high | 0.15 and 0.16 % |
+
+At ff_hot the loads raise the nodes to 0.61 V within the clamp phase in either case, and the common mode then overshoots by itself, so the remaining error at ready is the CMFB loop's own recovery. It rises past vcm and settles over about 100 us at ss_cold. The worst case at ready falls from 93 mV to 57 mV. `signoff sim signoff/gwalock.toml powerdown --corner ff_hot` on 97a0500 reads 18.49 nA (18.27 nA before), and at the three corners wakeup meets its rows and drv_pulse gives its reset pulse and residue (53 to 91 ns, 0.22 to 0.62 mV).
+
 ## Comparators kick the reference lines
 A copy of the ss_cold channel run with every node saved shows vthp, vthn and vcm moving together by about 50 mV at every clock edge: up by about 55 mV as the comparators start to precharge and down by about 45 mV as they start to evaluate, settling back in about 1.5 us. The eight threshold devices (6u/1u) couple the swing of their drains into the 1.5 pF holds, and vcm follows through the reference string. Between 500 and 542 us each line spans about 75 mV peak to peak, while their difference spans 63 to 79 mV (nominal 70 mV there), so the trip points move by several mV and the integrators' common-mode reference is disturbed at every clock. Not fixed yet: larger holds slow the wake-up, so the options are a lower-impedance string, a buffer, or smaller threshold devices with less offset margin. It is listed in signoff/pending (reference-kick).
 
