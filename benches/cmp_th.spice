@@ -24,13 +24,7 @@ xsp1 0 vstp vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 
 * clock, comparators evaluate while it is high
 vclk clkin 0 pulse(0 {vdd} 1u 5n 5n 1.245u 2.5u)
-rclk clkin clkl 1k
-
-* the latches' clocks lead the strongarms' by two inverters, as in the drivers
-xib1 clkl_b clkl 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
-xib2 clkl_b clkl vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
-xic1 clk clkl_b 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
-xic2 clk clkl_b vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1
+rclk clkin clk 1k
 
 * integrator nodes: 3 pF each, driven around 0.6 vdd
 * 1 Mohm drive, so the nodes recover from the comparators' kick about as slowly as under the multiplier's cmfb
@@ -44,15 +38,15 @@ xcp intp 0 cap_cmim w=44.7e-6 l=44.7e-6
 xcn intn 0 cap_cmim w=44.7e-6 l=44.7e-6
 
 * hi and lo comparators of one path
-xhi intp intn vthp vthn clk clkl clkl_b qhi qbhi vddc 0 gwalock_cmp
-xlo intn intp vthp vthn clk clkl clkl_b qlo qblo vdd 0 gwalock_cmp
+xhi intp intn vthp vthn clk qhi qbhi vddc 0 gwalock_cmp
+xlo intn intp vthp vthn clk qlo qblo vdd 0 gwalock_cmp
 
 * the other path's pair, idle at vcm, loads the thresholds
 vq qin 0 {vc}
 rq qin intq 1meg
 cq intq 0 3p
-xhq intq intq vthp vthn clk clkl clkl_b q3 qb3 vdd 0 gwalock_cmp
-xlq intq intq vthp vthn clk clkl clkl_b q4 qb4 vdd 0 gwalock_cmp
+xhq intq intq vthp vthn clk q3 qb3 vdd 0 gwalock_cmp
+xlq intq intq vthp vthn clk q4 qb4 vdd 0 gwalock_cmp
 
 * logic inputs
 xih1 qhin qhi 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1

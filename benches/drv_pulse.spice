@@ -32,7 +32,7 @@ vdn dns 0 pwl(0 0 67.5u 0 {67.5u+tr} {vdd} 70u {vdd} {70u+tr} 0)
 rdi dns dnil 1k
 rdq dns dnql 1k
 
-xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc clkl clkl_b pd pd_b clamp clamp_b
+xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
 + lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b
 + vdrv vss gwalock_drv
 
@@ -57,13 +57,11 @@ cthp vthp 0 1.5p
 vthn thns 0 {0.568*vdd}
 rthn thns vthn 10k
 cthn vthn 0 1.5p
-xchi intp_i intn_i vthp vthn clkc clkl clkl_b hi_i hib_i vcmp vss gwalock_cmp
-xcli intn_i intp_i vthp vthn clkc clkl clkl_b lo_i_cmp lob_i vcmp vss gwalock_cmp
-xchq intp_q intn_q vthp vthn clkc clkl clkl_b hi_q hib_q vcmp vss gwalock_cmp
-xclq intn_q intp_q vthp vthn clkc clkl clkl_b lo_q_cmp lob_q vcmp vss gwalock_cmp
+xchi intp_i intn_i vthp vthn clkc hi_i hib_i vcmp vss gwalock_cmp
+xcli intn_i intp_i vthp vthn clkc lo_i_cmp lob_i vcmp vss gwalock_cmp
+xchq intp_q intn_q vthp vthn clkc hi_q hib_q vcmp vss gwalock_cmp
+xclq intn_q intp_q vthp vthn clkc lo_q_cmp lob_q vcmp vss gwalock_cmp
 cwck clkc 0 20f
-cwcl clkl 0 10f
-cwclb clkl_b 0 10f
 
 * the i integrator is held 150 mV apart from 46 us until 0.5 us before the frame reset
 vforce fa fb 150m

@@ -13,7 +13,7 @@
 xbias pd pd_b istep ib_tia ib_mi ib_mq vstn vstp vcm vthp vthn vdd vss gwalock_bias
 
 * switch drivers
-xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc clkl clkl_b pd pd_b clamp clamp_b
+xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
 + lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b
 + vdd vss gwalock_drv
 
@@ -41,17 +41,15 @@ xdqn1 intn_q pd nin_q vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdqn2 nin_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * threshold comparators, the lower ones with swapped inputs
-xchi intp_i intn_i vthp vthn clkc clkl clkl_b hi_i hib_i vdd vss gwalock_cmp
-xcli intn_i intp_i vthp vthn clkc clkl clkl_b lo_i_cmp lob_i vdd vss gwalock_cmp
-xchq intp_q intn_q vthp vthn clkc clkl clkl_b hi_q hib_q vdd vss gwalock_cmp
-xclq intn_q intp_q vthp vthn clkc clkl clkl_b lo_q_cmp lob_q vdd vss gwalock_cmp
+xchi intp_i intn_i vthp vthn clkc hi_i hib_i vdd vss gwalock_cmp
+xcli intn_i intp_i vthp vthn clkc lo_i_cmp lob_i vdd vss gwalock_cmp
+xchq intp_q intn_q vthp vthn clkc hi_q hib_q vdd vss gwalock_cmp
+xclq intn_q intp_q vthp vthn clkc lo_q_cmp lob_q vdd vss gwalock_cmp
 
 * wire loads
 cw1 vthp vss 20f
 cw2 vthn vss 20f
 cw3 clkc vss 20f
-cw9 clkl vss 10f
-cw10 clkl_b vss 10f
 cw4 vcm vss 10f
 cw5 nip_i vss 1f
 cw6 nin_i vss 1f

@@ -1,6 +1,6 @@
-* strongarm comparator with threshold pair and clocked output latch
+* strongarm comparator with threshold pair and nand sr latch
 
-.subckt gwalock_cmp inp inn thp thn clk clkl clkl_b q qb vdd vss
+.subckt gwalock_cmp inp inn thp thn clk q qb vdd vss
 
 * split tails, long to slow the decision
 * each pair owns its tail: a shared tail would steer current to the pair with the higher
@@ -39,26 +39,21 @@ xsn2 setn outn vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xsp1 setp outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsp2 setp outp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
-* output latch, a clocked inverter from setn, an inverter and a clocked hold inverter
-* clkl leads clk by two inverters, so the latch follows setn while the strongarm decides and
-* closes before the precharge lets setn fall. Its loop is never closed while setn moves: an sr
-* latch held at its switching point by a slowly falling strongarm output ran away inside newton
-* (doc/notes.md). q is low for the first few ns of every decision and valid from then on.
-* in power-down the latch holds with clkl low, and its pmos are long against the off current
-xl1 nl1 setn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xl2 qb clkl_b nl1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xl3 qb clkl nl2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xl4 nl2 setn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xl5 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xl6 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xl7 nl3 q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xl8 qb clkl nl3 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xl9 qb clkl_b nl4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xl10 nl4 q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-
-* gates on setp matching xl1 and xl4, so both output inverters see the same load
-xd1 vdd setp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xd2 vss setp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* nor sr latch, q set by outn falling
+* in power-down one pmos and two nmos of the latch stand off across the supply, so the pmos is
+* long and each nmos is a stack of two
+xa1 na qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xa2 q setp na vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xa3 q setp sa3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xa5 sa3 setp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xa4 q qb sa4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xa6 sa4 qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xb1 nb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xb2 qb setn nb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xb3 qb setn sb3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xb5 sb3 setn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xb4 qb q sb4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xb6 sb4 q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * wire loads
 cw1 outp vss 5f
@@ -72,11 +67,13 @@ cw7 taili vss 1f
 cw8 tailt vss 1f
 cw9 di1 vss 1f
 cw10 di2 vss 1f
-cw11 nl1 vss 1f
-cw12 nl2 vss 1f
-cw13 nl3 vss 1f
-cw14 nl4 vss 1f
-cw15 fti vss 1f
-cw16 ftt vss 1f
+cw11 na vss 1f
+cw12 nb vss 1f
+cw13 sa3 vss 1f
+cw14 sa4 vss 1f
+cw15 sb3 vss 1f
+cw16 sb4 vss 1f
+cw17 fti vss 1f
+cw18 ftt vss 1f
 
 .ends gwalock_cmp

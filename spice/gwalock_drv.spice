@@ -1,6 +1,6 @@
 * switch drivers, comparator clock and frame reset one-shot
 
-.subckt gwalock_drv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc clkl clkl_b pd pd_b clamp clamp_b
+.subckt gwalock_drv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp clamp_b
 + lo_i lo_i_b lo_q lo_q_b chop chop_b up_i up_i_b dn_i dn_i_b up_q up_q_b dn_q dn_q_b rst rst_b vdd vss
 
 * minimum nmos and 0.25u pmos, the least off and gate leakage at ff_hot for a 400 kHz clock
@@ -88,15 +88,15 @@ xndnq2 ndnq pd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * comparator clock, nor of clk and pd
 * pd sits at the supply end of the pmos stack, so clk toggling in power-down draws no supply current
 xpgate1 ck_mid pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
-xpgate2 clkl clk ck_mid vdd sg13_lv_pmos w=0.6u l=0.25u ng=1
-xngate1 clkl clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xngate2 clkl pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-* latch clocks, then the four strongarm tails two inverters later
-xnck1 clkl_b clkl nck vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnck3 nck clkl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpck1 clkl_b clkl vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
-xnck2 clkc clkl_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpck2 clkc clkl_b vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1
+xpgate2 ck_n clk ck_mid vdd sg13_lv_pmos w=0.6u l=0.25u ng=1
+xngate1 ck_n clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xngate2 ck_n pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* four strongarm tails
+xnck1 ck_b ck_n nck vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnck3 nck ck_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpck1 ck_b ck_n vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
+xnck2 clkc ck_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpck2 clkc ck_b vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1
 
 * reset one-shot, rppd and cap_cmim for a narrow spread over corners
 xnrs1 rs_b rstl nrs1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -133,7 +133,7 @@ xprst rst_b rst vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
 
 * wire loads
 cw1 clkc vss 10f
-cw2 clkl_b vss 5f
+cw2 ck_b vss 5f
 cw3 lo_i vss 10f
 cw4 lo_i_b vss 10f
 cw5 lo_q vss 10f
