@@ -205,3 +205,39 @@ What is left is a smaller bend of the same sign, within 0.2 count at tt and larg
 The ten-frame transfer runs stop as the channel runs do, 10 to 15 ns after a falling clock edge while the latches flip, with 'cause unrecorded'. On the core of 01f64fb the I pass at tt stopped at 1666.26 us after four frames and the Q pass at 288.76 us before its first frame; a copy of the Q deck with `.option xtrtol=3` stopped at 2786.26 us after six. With the step sources resting at vcm, the I pass at tt stopped at 3728.76 us after nine frames, a copy of the Q pass with xtrtol=3 at 253.76 us, the I pass at ss_cold at 1368.77 us after three frames, and the I pass at ff_hot at 141.27 us. A seven-frame copy of the Q pass at tt with the deck's own options ran through. With a stop every few milliseconds of simulated time, a ten-frame run of 4 ms seldom reaches its end, so the later frames were taken from seven-frame copies (2.832 ms), which cover the fit from 0.15 to 1 times full scale but not the range beyond. Nothing here was changed to avoid the stops, which are the channel's own.
 
 The frames share one run because every run pays for its wake-up and its own calibration frame, so one input a run would double the simulated time, and because every frame of a run is read against the same calibration on the same instance. A stop then costs the frames after it, which the seven-frame copies limit.
+
+## Channel stops traced to the strongarm's regeneration
+The circuits of 6165491 are those of aaafc4d, and the tt channel run stops again at 71.26 us. A copy of its deck from `signoff sim signoff/gwalock.toml channel --corner tt --samples 4` (extracted core) was rerun with the trap library described above and every node of xafe.xchi watched. The I high comparator xafe.xchi was evaluating, 10 ns after the falling clock edge at 71.25 us, with intp_i - intn_i at 52.4 mV against vthp - vthn at 73.9 mV and the I integrator's common mode at 0.730 V (read from a copy of the same deck paused at 71.2598 us). Its decision was therefore 21.5 mV clear of the trip point, not a close one. Its SR latch held q at 0 V and qb at 1.2 V, with setp and setn at 0 V, far from its switching point.
+
+| Step | Iteration | Nodes of xafe.xchi (tt, 71.26 us) |
+|---|---|---|
+| 71.25990 to 71.26160 us (1.70 ns) | 1 | outp 1.098 V, outn 1.116 V, di1 0.503 V, di2 0.447 V, both tails near 0.45 V |
+| | 2 | outp 1.090 V, outn 0.992 V |
+| | 3 | outp -0.205 V, outn 1.692 V, di1 -0.33 V |
+| | 4 to 6 | setp -2.79 V, outp -2.4 V, taili -38.9 V, di2 -25.1 V |
+| | 18 | the SR latch follows through setp and setn: q 224 V, qb -988 V, nb -818 V |
+| | 100 | the step fails |
+| to 71.26011 us (0.21 ns) | 1 to 18 | starts from the last iterate (q 280 V), FE_INVALID in the eval of xchi.xn2 with outp at -7.6e9 V |
+
+At tt the nodes that run away first are the strongarm's outputs and drains. The differential outp - outn alternates in sign and grows from iterate to iterate (-18 mV, +98 mV, -1.9 V), as an implicit step does when it is near twice the time constant of a regenerating mode. The output inverter, the tails and the other comparators follow, and the SR latch is thrown only at the 18th iteration, by its inputs. The mode is the strongarm's cross-coupled pair, which regenerates at every decision. The long tails take about 10 ns to discharge di1 and di2, while outp and outn hardly move, so truncation-error control lets the step grow to 1.5 to 3 ns just as the pair turns on and its time constant falls through half the step.
+
+The ss_cold run with -1.5 mV stopped again at 213.76 us in a copy of its deck (`signoff sim signoff/gwalock.toml channel --corner ss_cold --at vos=-1.5e-3`, extracted core). There the strongarm of the Q high comparator xafe.xchq left the rails first, on the fifth iteration of a 1.83 ns step 12.4 ns after the falling edge at 213.75 us (outp 3.69 V, outn -1.35 V, then di1, the tails and the latch's series node sa3), and xchi and xclq followed.
+
+Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS inverter from setn (xl1 to xl4), an inverter (xl5, xl6) and a C2MOS hold inverter from q (xl7 to xl10), with every PMOS 0.3u/0.5u against off current in power-down and every NMOS 0.15u/0.13u, and two gate-only devices on setp to match the load on setn. The latch was transparent while the strongarm decided and closed on the drivers' NOR output (clkl) and its inverse, two inverters ahead of clkc, so its loop was never closed while setn moved (commit f5b02ff). The runs below are `signoff sim signoff/gwalock.toml channel --corner tt --samples 4 -j 3` and `--corner ss_cold,ff_hot --at vos=-1.5e-3,1.5e-3` on that commit (extracted core, xtrtol=3), against `signoff run` on aaafc4d.
+
+| Run | NOR latch (aaafc4d) | Clocked latch (f5b02ff) |
+|---|---|---|
+| tt | stopped at 71.26 us | 1.553 %, 0.358 deg, counts 80, 1, 40 and 37, 15.72 uA |
+| tt sample 1 | 0.80 %, 1.16 deg | 0.321 %, 0.467 deg |
+| tt sample 2 | stopped at 511.26 us | 0.408 %, 0.358 deg |
+| tt sample 3 | 0.41 %, 0.30 deg | stopped at 443.76 us |
+| tt sample 4 | stopped at 591.26 us | 1.553 %, 0.358 deg |
+| tt, -1.5 mV | not run | stopped at 183.76 us |
+| tt, +1.5 mV | not run | stopped at 328.76 us |
+| ss_cold, -1.5 mV | stopped at 213.76 us | stopped at 18.76 us |
+| ss_cold, +1.5 mV | 0.56 %, 0.46 deg | 0.507 %, 0.279 deg |
+| ff_hot, -1.5 mV | stopped at 566.26 us | 1.652 %, 0.074 deg, 21.92 uA (copy of the signoff deck) |
+
+The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. On the eight runs that both columns share, the clocked latch stopped two and the NOR latch five, but it stopped four of its ten runs in all, by the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
+
+A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
