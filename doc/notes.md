@@ -190,7 +190,7 @@ Tried: the NOR latch was replaced by an inverter pair (0.5u/0.3u PMOS, 0.5u/0.13
 
 Mitigation: the channel bench runs with `.option xtrtol=3`, and `make stress` records its stop rate (doc/channel_stress.md, extracted core). It does not cure the runaway. With it the three corner runs at tt, ss_cold and ff_hot ran through, and at tt the counts did not move (81 and 1 in the calibration frame, 41 and 38 in the sensor frame, 2.795 %, 0.293 deg, 15.97 uA, the same as signoff sim channel at tt without it). ff_hot now reads 1.394 % and 0.627 deg, as the Sparse-solver run did. ss_cold reads 0.51 % against 2.85 % in the README's sign-off run, a change of about one sensor count that was not investigated. But runs that had passed now stop: ss_cold with -1.5 mV at 826.26 us, tt with -1.5 mV at 173.76 us, and seed-2 samples 1 and 6 at tt at 801.26 and 81.26 us. On the seven runs that the sign-off shares with the record (the three corners and the four forced offsets at ss_cold and ff_hot), the default setting had stopped two (both at ff_hot) and xtrtol=3 stopped one. The stops were not traced. Over the whole record (doc/channel_stress.md) 18 of 22 runs ran through, about the rate of the default setting on the sign-off (7 of 11). The record lacks the crossing corner fast_wcs, which was not started for lack of time.
 
-After the power-down changes and the rested step sources were merged, `signoff run signoff/gwalock.toml` on aaafc4d (extracted core, xtrtol=3) stopped 5 of its 11 channel runs: tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. These stops are not traced. Copies of the stopped decks with one change each gave stand-in figures: tt without xtrtol=3 ran through (1.55 %, 0.36 deg, counts 80, 40 and 37), and so did ff_hot with -1.5 mV (2.93 %, 0.76 deg) and sample 4 (1.55 %, 0.36 deg). With the Sparse solver in place of KLU, sample 2 (0.41 %, 0.36 deg) and ss_cold with -1.5 mV (1.75 %, 0.18 deg) ran through, while tt stopped again at 71.26 us and sample 4 at 333.76 us. Neither change is a cure, since each moves stops as well, and xtrtol=3 stays. The rows are listed in signoff/pending (channel-stops).
+After the power-down changes and the rested step sources were merged, `signoff run signoff/gwalock.toml` on aaafc4d (extracted core, xtrtol=3) stopped 5 of its 11 channel runs: tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. The tt stop and the ss_cold stop were traced later to the strongarm, not the SR latch (see the section on the strongarm's regeneration). Copies of the stopped decks with one change each gave stand-in figures: tt without xtrtol=3 ran through (1.55 %, 0.36 deg, counts 80, 40 and 37), and so did ff_hot with -1.5 mV (2.93 %, 0.76 deg) and sample 4 (1.55 %, 0.36 deg). With the Sparse solver in place of KLU, sample 2 (0.41 %, 0.36 deg) and ss_cold with -1.5 mV (1.75 %, 0.18 deg) ran through, while tt stopped again at 71.26 us and sample 4 at 333.76 us. Neither change is a cure, since each moves stops as well, and xtrtol=3 stays. The rows are listed in signoff/pending (channel-stops).
 
 ## Counts bent against the input amplitude
 At tt on the extracted core every input below full scale read high against the line through zero and the calibration count, by up to 1.5 counts, and beyond full scale the count fell short. benches/transfer.spice records the count against the input: ten frames in one run on the calibration resistor, the open electrode and resistors from 0.15 to 2 times full scale, with each frame's count also corrected by its residue (records/transfer.py, doc/transfer.md). The TIA output, demodulated over each frame by the multiplier's own reference, stays within 0.5 % of the resistor ratios, so the bend lies after the TIA.
@@ -238,6 +238,6 @@ Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS i
 | ss_cold, +1.5 mV | 0.56 %, 0.46 deg | 0.507 %, 0.279 deg |
 | ff_hot, -1.5 mV | stopped at 566.26 us | 1.652 %, 0.074 deg, 21.92 uA (copy of the signoff deck) |
 
-The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. On the eight runs that both columns share, the clocked latch stopped two and the NOR latch five, but it stopped four of its ten runs in all, by the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
+The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. On the eight runs that both columns share, the clocked latch stopped two and the NOR latch five, but it stopped four of its ten runs in all, by the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. Of the other rows only cmp_th and drv_pulse were run on f5b02ff, at tt (`signoff sim signoff/gwalock.toml cmp_th drv_pulse --corner tt --samples 0`): trip points of +/-73.73 mV, a latch time of 15.9 ns from the clock source and a frame reset of 69.4 ns. Power-down and wake-up were not run, since the change was not kept. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
 
 A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
