@@ -1,42 +1,41 @@
 # Channel stress record
 
-The channel bench was run outside CI at the three sign-off corners, on ten mismatch samples at tt under a second seed, with the forced offsets and at crossing corners (those of crossings/gwalock_crossings.toml that are listed), with the core extracted and the other blocks from their schematics. Every run is listed, stopped runs included. The runs were made on the sources of commit 55fe699 (channel bench and circuits as in aabce31) by these commands:
+The channel bench was run outside CI at the three sign-off corners, on ten mismatch samples at tt under a second seed, with the forced offsets and at crossing corners (those of crossings/gwalock_crossings.toml that are listed), with the core extracted and the other blocks from their schematics. Every run is listed, stopped runs included. The runs were made on the sources of commit c12ae26 by these commands:
 
-    signoff sim signoff/gwalock.toml channel --corner ss_cold,ff_hot --samples 0 -j 3
-    signoff sim signoff/gwalock.toml channel --corner tt --samples 10 --seed 2 -j 3 (tt and its forced offsets)
-    signoff sim crossings/gwalock_crossings.toml channel --corner slow_cold_high --samples 0 -j 1
-    signoff sim crossings/gwalock_crossings.toml channel --corner slow_bcs --samples 0 -j 1
-    signoff sim crossings/gwalock_crossings.toml channel --corner fast_hot_low --samples 0 -j 1
-    signoff sim signoff/gwalock.toml channel --corner tt --samples 10 --seed 2 -j 3 (the samples, read from their run folders)
+    signoff sim signoff/gwalock.toml channel --corner ss_cold,ff_hot --samples 0
+    signoff sim signoff/gwalock.toml channel --corner tt --samples 10 --seed 2
+    signoff sim crossings/gwalock_crossings.toml channel --corner slow_cold_high,fast_hot_low,slow_bcs,fast_wcs --samples 0
+    signoff sim signoff/gwalock.toml channel --corner tt --samples 10 --seed 2
 
 The counts are the calibration frame's (full scale) and the sensor frame's, written by gwalock/stress.py.
 
 | Run | Outcome | Calibration I | Calibration Q | Sensor I | Sensor Q | Real-part error (%) | Phase error (deg) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | ran through | 89 | -1 | 45 | 40 | 0.5098 | 0.1337 | 11.927 |
-| ff_hot | ran through | 72 | 3 | 35 | 34 | 1.394 | 0.6272 | 22.203 |
-| ss_cold vos=-0.0015 | stopped at 826.264 us |  |  |  |  |  |  |  |
-| ss_cold vos=0.0015 | ran through | 89 | -2 | 46 | 39 | 1.764 | 0.8315 | 11.944 |
-| ff_hot vos=-0.0015 | ran through | 72 | 3 | 35 | 35 | 1.51 | 0.2031 | 22.19 |
-| ff_hot vos=0.0015 | ran through | 72 | 3 | 35 | 34 | 1.394 | 0.6272 | 22.215 |
-| tt | ran through | 81 | 1 | 41 | 38 | 2.795 | 0.293 | 15.971 |
-| tt vos=-0.0015 | stopped at 173.761 us |  |  |  |  |  |  |  |
-| tt vos=0.0015 | ran through | 81 | 0 | 40 | 37 | 0.8312 | 0.3579 | 15.985 |
-| slow_cold_high | ran through | 85 | -2 | 44 | 38 | 1.783 | 0.248 | 13.475 |
-| slow_bcs | ran through | 79 | 3 | 39 | 38 | 2.658 | 0.3297 | 14.704 |
-| fast_hot_low | ran through | 74 | 3 | 36 | 35 | 1.379 | 0.5394 | 20.182 |
-| tt sample 20001 | stopped at 801.259 us |  |  |  |  |  |  |  |
-| tt sample 20002 | ran through | 85 | 1 | 43 | 39 | 2.659 | 0.8777 | 1.660247e+01 |
-| tt sample 20003 | ran through | 80 | 1 | 40 | 38 | 1.585 | 0.4041 | 1.628291e+01 |
-| tt sample 20004 | ran through | 85 | 1 | 43 | 39 | 2.659 | 0.8777 | 1.608357e+01 |
-| tt sample 20005 | ran through | 81 | 1 | 40 | 37 | 0.286 | 0.3494 | 1.640845e+01 |
-| tt sample 20006 | stopped at 81.259 us |  |  |  |  |  |  |  |
-| tt sample 20007 | ran through | 80 | 1 | 40 | 38 | 1.585 | 0.4041 | 1.600784e+01 |
-| tt sample 20008 | ran through | 83 | 1 | 42 | 38 | 2.711 | 0.9636 | 1.612912e+01 |
-| tt sample 20009 | ran through | 83 | 0 | 41 | 37 | 0.8014 | 0.3466 | 1.638638e+01 |
-| tt sample 20010 | ran through | 80 | 1 | 40 | 38 | 1.585 | 0.4041 | 1.565532e+01 |
+| ss_cold | ran through | 87 | -3 | 45 | 39 | 0.6469 | 0.4784 | 11.676 |
+| ff_hot | ran through | 69 | 2 | 34 | 33 | 1.652 | 0.07368 | 21.915 |
+| ss_cold vos=-0.0015 | stopped at 213.762 us |  |  |  |  |  |  |  |
+| ss_cold vos=0.0015 | ran through | 87 | -2 | 44 | 39 | 0.5595 | 0.4586 | 11.692 |
+| ff_hot vos=-0.0015 | stopped at 566.264 us |  |  |  |  |  |  |  |
+| ff_hot vos=0.0015 | ran through | 69 | 2 | 34 | 33 | 1.652 | 0.07368 | 21.928 |
+| tt | stopped at 71.260 us |  |  |  |  |  |  |  |
+| tt vos=-0.0015 | stopped at 431.260 us |  |  |  |  |  |  |  |
+| tt vos=0.0015 | ran through | 80 | 0 | 39 | 37 | 2.102 | 1.082 | 15.712 |
+| slow_cold_high | ran through | 84 | -2 | 43 | 37 | 0.6359 | 0.3362 | 13.222 |
+| fast_hot_low | ran through | 72 | 2 | 34 | 34 | 2.611 | 0.9979 | 19.933 |
+| slow_bcs | stopped at 521.268 us |  |  |  |  |  |  |  |
+| fast_wcs | ran through | 78 | -1 | 39 | 35 | 0.7632 | 0.2295 | 17.726 |
+| tt sample 20001 | ran through | 84 | 0 | 42 | 38 | 0.4084 | 0.2733 | 1.538917e+01 |
+| tt sample 20002 | stopped at 157.502 us |  |  |  |  |  |  |  |
+| tt sample 20003 | ran through | 78 | 0 | 39 | 36 | 0.4084 | 0.2984 | 1.607582e+01 |
+| tt sample 20004 | stopped at 523.760 us |  |  |  |  |  |  |  |
+| tt sample 20005 | ran through | 79 | 1 | 39 | 37 | 0.3119 | 0.3564 | 1.463139e+01 |
+| tt sample 20006 | stopped at 816.260 us |  |  |  |  |  |  |  |
+| tt sample 20007 | stopped at 363.760 us |  |  |  |  |  |  |  |
+| tt sample 20008 | stopped at 76.260 us |  |  |  |  |  |  |  |
+| tt sample 20009 | stopped at 521.260 us |  |  |  |  |  |  |  |
+| tt sample 20010 | ran through | 78 | 0 | 39 | 35 | 0.4084 | 0.505 | 1.516409e+01 |
 
-18 of 22 runs ran through.
-Stopped or failed: ss_cold vos=-0.0015, tt vos=-0.0015, tt sample 20001, tt sample 20006.
-The largest real-part error is 2.795 (tt).
-The largest phase error is 0.9636 (tt sample 20008).
+12 of 23 runs ran through.
+Stopped or failed: ss_cold vos=-0.0015, ff_hot vos=-0.0015, tt, tt vos=-0.0015, slow_bcs, tt sample 20002, tt sample 20004, tt sample 20006, tt sample 20007, tt sample 20008, tt sample 20009.
+The largest real-part error is 2.611 (fast_hot_low).
+The largest phase error is 1.082 (tt vos=0.0015).
