@@ -43,7 +43,7 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69
 | Usable input range, I path (residue-corrected within 1 % of full scale) | | 1.25 times full scale | at least 0.3 (run stopped) | at least 0.15 (run stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 | Offset of the transfer line from 0.15 to 1 times full scale, I and Q | 0.15 count (budget) | 0.20 and -0.07 count | no fit (runs stopped) | no fit (runs stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 
-Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). On this netlist the tt stop and the ss_cold stop with -1.5 mV were traced, and there the first nodes to leave the rails belong to a comparator's strongarm as its cross-coupled pair starts to regenerate, on a step of 1.7 to 1.8 ns, while the SR latch is thrown only later through its inputs. A clocked output latch that is open while the strongarm decides moved the stops without curing them and was not kept. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate (make stress, outside CI, STRESS_RESULT). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change.
+Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). On this netlist the tt stop and the ss_cold stop with -1.5 mV were traced, and there the first nodes to leave the rails belong to a comparator's strongarm as its cross-coupled pair starts to regenerate, on a step of 1.7 to 1.8 ns, while the SR latch is thrown only later through its inputs. A clocked output latch that is open while the strongarm decides moved the stops without curing them and was not kept. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate (make stress on c12ae26, outside CI, 11 of 23 runs stopped). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change.
 
 The calibration resistor counts about 80 at tt, against 92 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI before the latest power-down and step-source changes.
 
