@@ -223,7 +223,7 @@ At tt the nodes that run away first are the strongarm's outputs and drains. The 
 
 The ss_cold run with -1.5 mV stopped again at 213.76 us in a copy of its deck (`signoff sim signoff/gwalock.toml channel --corner ss_cold --at vos=-1.5e-3`, extracted core). There the strongarm of the Q high comparator xafe.xchq left the rails first, on the fifth iteration of a 1.83 ns step 12.4 ns after the falling edge at 213.75 us (outp 3.69 V, outn -1.35 V, then di1, the tails and the latch's series node sa3), and xchi and xclq followed.
 
-Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS inverter from setn (xl1 to xl4), an inverter (xl5, xl6) and a C2MOS hold inverter from q (xl7 to xl10), with every PMOS 0.3u/0.5u against off current in power-down and every NMOS 0.15u/0.13u, and two gate-only devices on setp to match the load on setn. The latch was transparent while the strongarm decided and closed on the drivers' NOR output (clkl) and its inverse, two inverters ahead of clkc, so its loop was never closed while setn moved (commit f5b02ff). The runs below are `signoff sim signoff/gwalock.toml channel --corner tt --samples 4 -j 3` and `--corner ss_cold,ff_hot --at vos=-1.5e-3,1.5e-3` on that commit (extracted core, xtrtol=3), against `signoff run` on aaafc4d.
+Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS inverter from setn (xl1 to xl4), an inverter (xl5, xl6) and a C2MOS hold inverter from q (xl7 to xl10), with every PMOS 0.3u/0.5u against off current in power-down and every NMOS 0.15u/0.13u, and two gate-only devices on setp to match the load on setn. The latch was transparent while the strongarm decided and closed on the drivers' NOR output (clkl) and its inverse, two inverters ahead of clkc, so its loop was never closed while setn moved (commit f5b02ff). The runs below are `signoff sim signoff/gwalock.toml channel --corner tt --samples 4 -j 3`, `--corner ss_cold,ff_hot --at vos=-1.5e-3,1.5e-3` (ff_hot with -1.5 mV from a copy of its deck), `--corner ss_cold,ff_hot --at vos=0` and `--corner ff_hot --at vos=1.5e-3` on that commit (extracted core, xtrtol=3), against `signoff run` on aaafc4d unless stated.
 
 | Run | NOR latch (aaafc4d) | Clocked latch (f5b02ff) |
 |---|---|---|
@@ -232,13 +232,16 @@ Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS i
 | tt sample 2 | stopped at 511.26 us | 0.408 %, 0.358 deg |
 | tt sample 3 | 0.41 %, 0.30 deg | stopped at 443.76 us |
 | tt sample 4 | stopped at 591.26 us | 1.553 %, 0.358 deg |
-| tt, -1.5 mV | not run | stopped at 183.76 us |
-| tt, +1.5 mV | not run | stopped at 328.76 us |
+| tt, -1.5 mV | stopped at 431.26 us (make stress on c12ae26) | stopped at 183.76 us |
+| tt, +1.5 mV | 2.102 %, 1.082 deg (make stress on c12ae26) | stopped at 328.76 us |
+| ss_cold | 0.65 %, 0.48 deg | stopped at 56.26 us |
 | ss_cold, -1.5 mV | stopped at 213.76 us | stopped at 18.76 us |
 | ss_cold, +1.5 mV | 0.56 %, 0.46 deg | 0.507 %, 0.279 deg |
+| ff_hot | 1.65 %, 0.07 deg | 1.652 %, 0.074 deg, 21.94 uA |
 | ff_hot, -1.5 mV | stopped at 566.26 us | 1.652 %, 0.074 deg, 21.92 uA (copy of the signoff deck) |
+| ff_hot, +1.5 mV | 1.65 %, 0.07 deg | 0.163 %, 0.097 deg |
 
-The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. On the eight runs that both columns share, the clocked latch stopped two and the NOR latch five, but it stopped four of its ten runs in all, by the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. Of the other rows only cmp_th and drv_pulse were run on f5b02ff, at tt (`signoff sim signoff/gwalock.toml cmp_th drv_pulse --corner tt --samples 0`): trip points of +/-73.73 mV, a latch time of 15.9 ns from the clock source and a frame reset of 69.4 ns. Power-down and wake-up were not run, since the change was not kept. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
+The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. Of the eleven channel runs of the sign-off the clocked latch stopped three and the NOR latch five, and of all thirteen runs in the table five against six. The traced stops of both have the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. Of the other rows only cmp_th and drv_pulse were run on f5b02ff, at tt (`signoff sim signoff/gwalock.toml cmp_th drv_pulse --corner tt --samples 0`): trip points of +/-73.73 mV, a latch time of 15.9 ns from the clock source and a frame reset of 69.4 ns. Power-down and wake-up were not run, since the change was not kept. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
 
 make stress on c12ae26, with the NOR latch and xtrtol=3, stopped 11 of its 23 channel runs (doc/channel_stress.md), against 4 of 22 on 55fe699. Two of its stops were traced on copies of their decks. Seed-2 sample 20008 at tt stopped at 76.26 us in the same way, on the fourth iteration of a 1.97 ns step 12 ns after a falling edge, with the strongarms of xclq, xcli and xchq leaving the rails together (xclq's di1 at 5.6 V and outn at 4.2 V) before any latch node. Sample 20002 stopped at 157.505 us, on a 2.56 ns step across a rising clock edge that followed the pause 1.5 ns before it, and there the drivers' comparator clock left the rails first (the NOR output at -0.96 V and its inverse at 2.63 V on the second and third iterations), then the four strongarms' feet, tails and outputs, and the SR latches last. That is the kind of stop at rising edges described under the transient runs above, which the pauses had not removed.
 
