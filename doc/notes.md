@@ -243,6 +243,6 @@ Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS i
 
 The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. Of the eleven channel runs of the sign-off the clocked latch stopped three and the NOR latch five, and of all thirteen runs in the table five against six. The traced stops of both have the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. Of the other rows only cmp_th and drv_pulse were run on f5b02ff, at tt (`signoff sim signoff/gwalock.toml cmp_th drv_pulse --corner tt --samples 0`): trip points of +/-73.73 mV, a latch time of 15.9 ns from the clock source and a frame reset of 69.4 ns. Power-down and wake-up were not run, since the change was not kept. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
 
-make stress on c12ae26, with the NOR latch and xtrtol=3, stopped 11 of its 23 channel runs (doc/channel_stress.md), against 4 of 22 on 55fe699. Two of its stops were traced on copies of their decks. Seed-2 sample 20008 at tt stopped at 76.26 us in the same way, on the fourth iteration of a 1.97 ns step 12 ns after a falling edge, with the strongarms of xclq, xcli and xchq leaving the rails together (xclq's di1 at 5.6 V and outn at 4.2 V) before any latch node. Sample 20002 stopped at 157.505 us, on a 2.56 ns step across a rising clock edge that followed the pause 1.5 ns before it, and there the drivers' comparator clock left the rails first (the NOR output at -0.96 V and its inverse at 2.63 V on the second and third iterations), then the four strongarms' feet, tails and outputs, and the SR latches last. That is the kind of stop at rising edges described under the transient runs above, which the pauses had not removed.
+The stress record of c12ae26 (make stress, NOR latch, xtrtol=3) has 11 of its 23 channel runs stopped (doc/channel_stress.md), against 4 of 22 on 55fe699, before the power-down and step-source changes. Why the rate rose was not found. Two of its stops were traced on copies of their decks. Seed-2 sample 20008 at tt stopped at 76.26 us in the same way, on the fourth iteration of a 1.97 ns step 12 ns after a falling edge, with the strongarms of xclq, xcli and xchq leaving the rails together (xclq's di1 at 5.6 V and outn at 4.2 V) before any latch node. Sample 20002 stopped at 157.505 us, on a 2.56 ns step across a rising clock edge that followed the pause 1.5 ns before it, and there the drivers' comparator clock left the rails first (the NOR output at -0.96 V and its inverse at 2.63 V on the second and third iterations), then the four strongarms' feet, tails and outputs, and the SR latches last. That is the kind of stop at rising edges described under the transient runs above, which the pauses had not removed.
 
-A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
+So the stops of this netlist do not come from an SR latch held at its switching point by a slowly falling input. The step does meet the singular point of a regenerating mode, but that mode is the strongarm's own pair, in decisions 21.5 to 72 mV clear of the trip point, and a latch that only changes what follows the strongarm leaves it in place. A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
