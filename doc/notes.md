@@ -200,7 +200,7 @@ Tried: the NOR latch was replaced by an inverter pair (0.5u/0.3u PMOS, 0.5u/0.13
 
 Mitigation: the channel bench runs with `.option xtrtol=3`, and `make stress` records its stop rate (doc/channel_stress.md, extracted core). It does not cure the runaway. With it the three corner runs at tt, ss_cold and ff_hot ran through, and at tt the counts did not move (81 and 1 in the calibration frame, 41 and 38 in the sensor frame, 2.795 %, 0.293 deg, 15.97 uA, the same as signoff sim channel at tt without it). ff_hot now reads 1.394 % and 0.627 deg, as the Sparse-solver run did. ss_cold reads 0.51 % against 2.85 % in the README's sign-off run, a change of about one sensor count that was not investigated. But runs that had passed now stop: ss_cold with -1.5 mV at 826.26 us, tt with -1.5 mV at 173.76 us, and seed-2 samples 1 and 6 at tt at 801.26 and 81.26 us. On the seven runs that the sign-off shares with the record (the three corners and the four forced offsets at ss_cold and ff_hot), the default setting had stopped two (both at ff_hot) and xtrtol=3 stopped one. The stops were not traced. Over the whole record (doc/channel_stress.md) 18 of 22 runs ran through, about the rate of the default setting on the sign-off (7 of 11). The record lacks the crossing corner fast_wcs, which was not started for lack of time.
 
-After the power-down changes and the rested step sources were merged, `signoff run signoff/gwalock.toml` on aaafc4d (extracted core, xtrtol=3) stopped 5 of its 11 channel runs: tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. These stops are not traced. Copies of the stopped decks with one change each gave stand-in figures: tt without xtrtol=3 ran through (1.55 %, 0.36 deg, counts 80, 40 and 37), and so did ff_hot with -1.5 mV (2.93 %, 0.76 deg) and sample 4 (1.55 %, 0.36 deg). With the Sparse solver in place of KLU, sample 2 (0.41 %, 0.36 deg) and ss_cold with -1.5 mV (1.75 %, 0.18 deg) ran through, while tt stopped again at 71.26 us and sample 4 at 333.76 us. Neither change is a cure, since each moves stops as well, and xtrtol=3 stays. The rows are listed in signoff/pending (channel-stops).
+After the power-down changes and the rested step sources were merged, `signoff run signoff/gwalock.toml` on aaafc4d (extracted core, xtrtol=3) stopped 5 of its 11 channel runs: tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. The tt stop and the ss_cold stop were traced later to the strongarm, not the SR latch (see the section on the strongarm's regeneration). Copies of the stopped decks with one change each gave stand-in figures: tt without xtrtol=3 ran through (1.55 %, 0.36 deg, counts 80, 40 and 37), and so did ff_hot with -1.5 mV (2.93 %, 0.76 deg) and sample 4 (1.55 %, 0.36 deg). With the Sparse solver in place of KLU, sample 2 (0.41 %, 0.36 deg) and ss_cold with -1.5 mV (1.75 %, 0.18 deg) ran through, while tt stopped again at 71.26 us and sample 4 at 333.76 us. Neither change is a cure, since each moves stops as well, and xtrtol=3 stays. The rows are listed in signoff/pending (channel-stops).
 
 ## Counts bent against the input amplitude
 At tt on the extracted core every input below full scale read high against the line through zero and the calibration count, by up to 1.5 counts, and beyond full scale the count fell short. benches/transfer.spice records the count against the input: ten frames in one run on the calibration resistor, the open electrode and resistors from 0.15 to 2 times full scale, with each frame's count also corrected by its residue (records/transfer.py, doc/transfer.md). The TIA output, demodulated over each frame by the multiplier's own reference, stays within 0.5 % of the resistor ratios, so the bend lies after the TIA.
@@ -223,3 +223,44 @@ With the planted logic fault applied (tests/faults/ctrl_frame_end_drop.patch), t
 The first run of flow/run with CTS_BUF_DISTANCE at 100 um routed clean and met setup and hold at both corners, but the tree builder hung all 16 leaf buffers on the root buffer (clkbuf_0_clk, sg13g2_buf_8), against the Liberty fanout limit of 8, and 6_finish.rpt listed it as the one fanout violation. The sinks span about 100 by 130 um, so at 100 um the H-tree's branches got no buffer of their own. Fix: CTS_BUF_DISTANCE of 50 um, which builds the tree from 27 buffers with no fanout violation. The slack figures moved by less than 0.1 ns.
 
 The SDC times pd and rst_n as inputs launched on the falling clock edge, as the references are. The logic has no synchroniser on pd or on the release of rst_n, so the recovery and removal checks of the flow hold only if the chip drives both from clk.
+
+## Channel stops traced to the strongarm's regeneration
+The circuits of 6165491 are those of aaafc4d, and the tt channel run stops again at 71.26 us. A copy of its deck from `signoff sim signoff/gwalock.toml channel --corner tt --samples 4` (extracted core) was rerun with the trap library described above and every node of xafe.xchi watched. The I high comparator xafe.xchi was evaluating, 10 ns after the falling clock edge at 71.25 us, with intp_i - intn_i at 52.4 mV against vthp - vthn at 73.9 mV and the I integrator's common mode at 0.730 V (read from a copy of the same deck paused at 71.2598 us). Its decision was therefore 21.5 mV clear of the trip point, not a close one. Its SR latch held q at 0 V and qb at 1.2 V, with setp and setn at 0 V, far from its switching point.
+
+| Step | Iteration | Nodes of xafe.xchi (tt, 71.26 us) |
+|---|---|---|
+| 71.25990 to 71.26160 us (1.70 ns) | 1 | outp 1.098 V, outn 1.116 V, di1 0.503 V, di2 0.447 V, both tails near 0.45 V |
+| | 2 | outp 1.090 V, outn 0.992 V |
+| | 3 | outp -0.205 V, outn 1.692 V, di1 -0.33 V |
+| | 4 to 6 | setp -2.79 V, outp -2.4 V, taili -38.9 V, di2 -25.1 V |
+| | 18 | the SR latch follows through setp and setn: q 224 V, qb -988 V, nb -818 V |
+| | 100 | the step fails |
+| to 71.26011 us (0.21 ns) | 1 to 18 | starts from the last iterate (q 280 V), FE_INVALID in the eval of xchi.xn2 with outp at -7.6e9 V |
+
+At tt the nodes that run away first are the strongarm's outputs and drains. The differential outp - outn alternates in sign and grows from iterate to iterate (-18 mV, +98 mV, -1.9 V), as an implicit step does when it is near twice the time constant of a regenerating mode. The output inverter, the tails and the other comparators follow, and the SR latch is thrown only at the 18th iteration, by its inputs. The mode is the strongarm's cross-coupled pair, which regenerates at every decision. The long tails take about 10 ns to discharge di1 and di2, while outp and outn hardly move, so truncation-error control lets the step grow to 1.5 to 3 ns just as the pair turns on and its time constant falls through half the step.
+
+The ss_cold run with -1.5 mV stopped again at 213.76 us in a copy of its deck (`signoff sim signoff/gwalock.toml channel --corner ss_cold --at vos=-1.5e-3`, extracted core). There the strongarm of the Q high comparator xafe.xchq left the rails first, on the fifth iteration of a 1.83 ns step 12.4 ns after the falling edge at 213.75 us (outp 3.69 V, outn -1.35 V, then di1, the tails and the latch's series node sa3), and xchi and xclq followed.
+
+Tried (fourth attempt): the NOR latch was replaced by a clocked latch, a C2MOS inverter from setn (xl1 to xl4), an inverter (xl5, xl6) and a C2MOS hold inverter from q (xl7 to xl10), with every PMOS 0.3u/0.5u against off current in power-down and every NMOS 0.15u/0.13u, and two gate-only devices on setp to match the load on setn. The latch was transparent while the strongarm decided and closed on the drivers' NOR output (clkl) and its inverse, two inverters ahead of clkc, so its loop was never closed while setn moved (commit f5b02ff). The runs below are `signoff sim signoff/gwalock.toml channel --corner tt --samples 4 -j 3`, `--corner ss_cold,ff_hot --at vos=-1.5e-3,1.5e-3` (ff_hot with -1.5 mV from a copy of its deck), `--corner ss_cold,ff_hot --at vos=0` and `--corner ff_hot --at vos=1.5e-3` on that commit (extracted core, xtrtol=3), against `signoff run` on aaafc4d unless stated.
+
+| Run | NOR latch (aaafc4d) | Clocked latch (f5b02ff) |
+|---|---|---|
+| tt | stopped at 71.26 us | 1.553 %, 0.358 deg, counts 80, 1, 40 and 37, 15.72 uA |
+| tt sample 1 | 0.80 %, 1.16 deg | 0.321 %, 0.467 deg |
+| tt sample 2 | stopped at 511.26 us | 0.408 %, 0.358 deg |
+| tt sample 3 | 0.41 %, 0.30 deg | stopped at 443.76 us |
+| tt sample 4 | stopped at 591.26 us | 1.553 %, 0.358 deg |
+| tt, -1.5 mV | stopped at 431.26 us (make stress on c12ae26) | stopped at 183.76 us |
+| tt, +1.5 mV | 2.102 %, 1.082 deg (make stress on c12ae26) | stopped at 328.76 us |
+| ss_cold | 0.65 %, 0.48 deg | stopped at 56.26 us |
+| ss_cold, -1.5 mV | stopped at 213.76 us | stopped at 18.76 us |
+| ss_cold, +1.5 mV | 0.56 %, 0.46 deg | 0.507 %, 0.279 deg |
+| ff_hot | 1.65 %, 0.07 deg | 1.652 %, 0.074 deg, 21.94 uA |
+| ff_hot, -1.5 mV | stopped at 566.26 us | 1.652 %, 0.074 deg, 21.92 uA (copy of the signoff deck) |
+| ff_hot, +1.5 mV | 1.65 %, 0.07 deg | 0.163 %, 0.097 deg |
+
+The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.7669 us, a 2.65 ns step) and at tt with -1.5 mV (183.7631 us, a 1.65 ns step) the first nodes out of the rails were again a strongarm's, that of the I low comparator xafe.xcli. At tt its input stood at +1.2 mV against a 73.0 mV threshold, 72 mV clear, and outp and outn moved from 1.047 and 1.108 V on the first iteration to 3,554 and -868 V on the second, while its latch held q at 0 V with the loop open. Of the eleven channel runs of the sign-off the clocked latch stopped three and the NOR latch five, and of all thirteen runs in the table five against six. The traced stops of both have the same mechanism, so the change moved the stops and did not cure them. The NOR latch was restored (d4dfcf5), and xtrtol=3 stays, since the cause was not removed. Of the other rows only cmp_th and drv_pulse were run on f5b02ff, at tt (`signoff sim signoff/gwalock.toml cmp_th drv_pulse --corner tt --samples 0`): trip points of +/-73.73 mV, a latch time of 15.9 ns from the clock source and a frame reset of 69.4 ns. Power-down and wake-up were not run, since the change was not kept. A copy of the ss_cold deck with -1.5 mV of f5b02ff whose maximum step was cut from 25 ns to 0.2 ns ran past its stop to 24 us, where it was halted, which agrees with the reading but is one run.
+
+The stress record of c12ae26 (make stress, NOR latch, xtrtol=3) has 11 of its 23 channel runs stopped (doc/channel_stress.md), against 4 of 22 on 55fe699, before the power-down and step-source changes. Why the rate rose was not found. Two of its stops were traced on copies of their decks. Seed-2 sample 20008 at tt stopped at 76.26 us in the same way, on the fourth iteration of a 1.97 ns step 12 ns after a falling edge, with the strongarms of xclq, xcli and xchq leaving the rails together (xclq's di1 at 5.6 V and outn at 4.2 V) before any latch node. Sample 20002 stopped at 157.505 us, on a 2.56 ns step across a rising clock edge that followed the pause 1.5 ns before it, and there the drivers' comparator clock left the rails first (the NOR output at -0.96 V and its inverse at 2.63 V on the second and third iterations), then the four strongarms' feet, tails and outputs, and the SR latches last. That is the kind of stop at rising edges described under the transient runs above, which the pauses had not removed.
+
+So the stops of this netlist do not come from an SR latch held at its switching point by a slowly falling input. The step does meet the singular point of a regenerating mode, but that mode is the strongarm's own pair, in decisions 21.5 to 72 mV clear of the trip point, and a latch that only changes what follows the strongarm leaves it in place. A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
