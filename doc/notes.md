@@ -264,3 +264,5 @@ The stops of the clocked latch were traced as well. At ss_cold with -1.5 mV (18.
 The stress record of c12ae26 (make stress, NOR latch, xtrtol=3) has 11 of its 23 channel runs stopped (doc/channel_stress.md), against 4 of 22 on 55fe699, before the power-down and step-source changes. Why the rate rose was not found. Two of its stops were traced on copies of their decks. Seed-2 sample 20008 at tt stopped at 76.26 us in the same way, on the fourth iteration of a 1.97 ns step 12 ns after a falling edge, with the strongarms of xclq, xcli and xchq leaving the rails together (xclq's di1 at 5.6 V and outn at 4.2 V) before any latch node. Sample 20002 stopped at 157.505 us, on a 2.56 ns step across a rising clock edge that followed the pause 1.5 ns before it, and there the drivers' comparator clock left the rails first (the NOR output at -0.96 V and its inverse at 2.63 V on the second and third iterations), then the four strongarms' feet, tails and outputs, and the SR latches last. That is the kind of stop at rising edges described under the transient runs above, which the pauses had not removed.
 
 So the stops of this netlist do not come from an SR latch held at its switching point by a slowly falling input. The step does meet the singular point of a regenerating mode, but that mode is the strongarm's own pair, in decisions 21.5 to 72 mV clear of the trip point, and a latch that only changes what follows the strongarm leaves it in place. A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
+
+Tried (fifth attempt): the strongarm's drain precharge devices xr3 and xr4 were removed, so that di1 and di2 reset to a threshold below vdd through xn1 and xn2 and the outputs start to fall as soon as the tails conduct, which should let truncation-error control shorten the step before the pair regenerates. On c02523d with only this change (`signoff sim signoff/gwalock.toml channel --corner tt` and `--corner ss_cold --at vos=-1.5e-3`, extracted core, xtrtol=3), tt ran through with the stand-in's figures (counts 80, 40 and 37, 1.553 %, 0.358 deg, 15.69 uA), and so did tt with -1.5 mV, but tt with +1.5 mV stopped at 171.26 us and ss_cold with -1.5 mV at 418.77 us instead of 213.76 us. The change moved the stops, so it was not kept.
