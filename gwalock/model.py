@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass, fields
 
 import numpy as np
+from scipy import signal
 
 from gwalock import calibration
 
@@ -105,6 +106,17 @@ def write_parameters(path, parameters, corner=None):
         handle.write("\n")
 
 
+# sources: a resistance, or a randles sensor as a dict of rs, rct and cdl (rs includes the bench's 100 ohm)
+
+RANDLES = dict(calibration.RANDLES)
+
+
+def impedance(source, f=F_STIM):
+    if isinstance(source, dict):
+        return 1 / calibration.randles_admittance(source["rs"], source["rct"], source["cdl"], f)
+    return complex(source)
+
+
 # transimpedance stage
 
 def feedback_impedance(p, f):
@@ -129,6 +141,53 @@ def transimpedance(p, z_source, f=F_STIM):
 def stimulus_gain(p, z_source, f=F_STIM):
     """vref - vtia per volt of stimulus through z_source."""
     return transimpedance(p, z_source, f) / z_source
+
+
+def tia_state_space(p, source):
+    """States: the voltage across cdl, elec and the ota output, each against vref; input: the stimulus.
+    The ota is one pole, A0 / (1 + s A0 / wgbw), driving rf || cf into elec."""
+    pole = 2 * math.pi * p.ota_gbw_hz / p.ota_gain
+    c_node = p.c_elec_f + C_BENCH_F + p.cf_f
+    a = np.zeros((3, 3))
+    b = np.zeros(3)
+    if isinstance(source, dict):
+        g = 1 / source["rs"]
+        a[0] = [-(g + 1 / source["rct"]) / source["cdl"], -g / source["cdl"], 0]
+        b[0] = g / source["cdl"]
+        a[1, 0] = -g / c_node
+    else:
+        g = 1 / float(source)
+    a[2] = [0, -pole * p.ota_gain, -pole]
+    a[1, 1] = (-g - 1 / p.rf_ohm - p.cf_f * pole * p.ota_gain) / c_node
+    a[1, 2] = (1 / p.rf_ohm - p.cf_f * pole) / c_node
+    b[1] = g / c_node
+    c = np.array([[0, 0, -1.0]])
+    return a, b[:, None], c, np.zeros((1, 1))
+
+
+# the channel bench: the stimulus starts half a clock before the first frame, in phase with ref_i,
+# and each later source is switched in half a clock before its frame, with cdl discharged
+
+def bench_tia_output(p, sources, amplitude=STIMULUS_V):
+    """vref - vtia at the substeps' midpoints, one (FRAME_CLOCKS, SUBSTEPS) array a source."""
+    h = CLOCK_S / SUBSTEPS
+    span = FRAME_CLOCKS * SUBSTEPS * 2
+    state = np.zeros(3)
+    pieces = []
+    for number, source in enumerate(sources):
+        start = number * FRAME_CLOCKS * CLOCK_S - CLOCK_S / 2
+        # the last source runs half a clock past its frame, the others until the next is switched in
+        last = number == len(sources) - 1
+        offsets = np.arange(span + (SUBSTEPS if last else 0) + 1) * h / 2
+        drive = amplitude * np.sin(2 * math.pi * F_STIM * (start + offsets + CLOCK_S / 2))
+        state[0] = 0.0
+        _, x, states = signal.lsim(tia_state_space(p, source), drive, offsets, X0=state)
+        state = states[-1].copy()
+        pieces.append(x[:-1])
+    timeline = np.concatenate(pieces + [x[-1:]])
+    middles = timeline[SUBSTEPS + 1::2]
+    return [middles[number * FRAME_CLOCKS * SUBSTEPS:(number + 1) * FRAME_CLOCKS * SUBSTEPS]
+            .reshape(FRAME_CLOCKS, SUBSTEPS) + p.tia_offset_v for number in range(len(sources))]
 
 
 # multiplier
@@ -184,21 +243,24 @@ def references(q_lag=Q_LAG_CLOCKS):
     return {"lo_i": lo_i[1:], "lo_q": lo_q[1:], "chop": chop[1:], "edge_i": edge_i[1:], "edge_q": edge_q[1:]}
 
 
-def tia_output(p, z_source, times, amplitude=STIMULUS_V, phase_deg=0.0):
-    """vref - vtia at times from the frame's first rising edge; ref_i rose half a clock before it,
-    with the stimulus crossing zero upwards, and phase_deg advances the stimulus."""
-    gain = stimulus_gain(p, z_source)
-    angle = 2 * math.pi * F_STIM * (times + CLOCK_S / 2) + math.radians(phase_deg)
+def substep_times():
+    h = CLOCK_S / SUBSTEPS
+    return (np.arange(FRAME_CLOCKS)[:, None] * SUBSTEPS + np.arange(SUBSTEPS)[None, :] + 0.5) * h
+
+
+def steady_tia_output(p, source, amplitude=STIMULUS_V, phase_deg=0.0):
+    """vref - vtia long after the source was connected; phase_deg advances the stimulus against ref_i."""
+    angle = 2 * math.pi * F_STIM * (substep_times() + CLOCK_S / 2) + math.radians(phase_deg)
+    gain = stimulus_gain(p, impedance(source))
     return amplitude * np.imag(gain * np.exp(1j * angle)) + p.tia_offset_v
 
 
 # counting rules of one frame, as gwalock_ctrl applies them
 
-def frame_counts(p, z_source, amplitude=STIMULUS_V, phase_deg=0.0, q_lag=Q_LAG_CLOCKS, record=False):
-    h = CLOCK_S / SUBSTEPS
+def frame_counts(p, x, q_lag=Q_LAG_CLOCKS, record=False):
+    """count_i and count_q of one frame from vref - vtia at the substeps' midpoints."""
     half = SUBSTEPS // 2
-    times = (np.arange(FRAME_CLOCKS)[:, None] * SUBSTEPS + np.arange(SUBSTEPS)[None, :] + 0.5) * h
-    x = tia_output(p, z_source, times, amplitude, phase_deg)
+    times = substep_times()
     ref = references(q_lag)
     decay_half, weights = leak_weights(p, half)
     step_weight = weights.sum()
@@ -239,27 +301,36 @@ def frame_counts(p, z_source, amplitude=STIMULUS_V, phase_deg=0.0, q_lag=Q_LAG_C
 
 # single complex calibration on the 100 kohm resistor
 
-def sensor_impedance(rs=calibration.RANDLES["rs"], rct=calibration.RANDLES["rct"], cdl=calibration.RANDLES["cdl"]):
-    return 1 / calibration.randles_admittance(rs, rct, cdl, F_STIM)
-
-
-def conversion(p, sensor=None, **frame):
-    """Counts of the calibration and sensor frames, the measured admittance and its errors."""
-    z_sensor = sensor_impedance() if sensor is None else sensor
-    cal = frame_counts(p, calibration.R_CAL, **frame)
-    meas = frame_counts(p, z_sensor, **frame)
-    y_meas = calibration.admittance(complex(*meas), complex(*cal))
-    y_true = 1 / z_sensor
+def calibrate(cal, sensor, y_true):
+    y_meas = calibration.admittance(complex(*sensor), complex(*cal))
     re_pct, phase_deg = calibration.errors(y_meas, y_true)
-    return {"cal": cal, "sensor": meas, "y_meas": y_meas, "y_true": y_true,
+    return {"cal": tuple(cal), "sensor": tuple(sensor), "y_meas": y_meas, "y_true": y_true,
             "re_error_pct": re_pct, "phase_error_deg": phase_deg}
+
+
+def conversion(p, sensor=None, q_lag=Q_LAG_CLOCKS, amplitude=STIMULUS_V):
+    """The channel bench: a frame on the calibration resistor, then one on the sensor, on one instance."""
+    source = RANDLES if sensor is None else sensor
+    x_cal, x_sensor = bench_tia_output(p, [calibration.R_CAL, source], amplitude)
+    cal = frame_counts(p, x_cal, q_lag)
+    counts = frame_counts(p, x_sensor, q_lag)
+    return calibrate(cal, counts, 1 / impedance(source))
+
+
+def steady_conversion(p, sensor=None, q_lag=Q_LAG_CLOCKS, phase_deg=0.0, amplitude=STIMULUS_V):
+    """Both frames in the steady state, the sensor's stimulus advanced by phase_deg against the frame."""
+    source = RANDLES if sensor is None else sensor
+    cal = frame_counts(p, steady_tia_output(p, calibration.R_CAL, amplitude), q_lag)
+    counts = frame_counts(p, steady_tia_output(p, source, amplitude, phase_deg), q_lag)
+    y_true = np.exp(1j * math.radians(phase_deg)) / impedance(source)
+    return calibrate(cal, counts, y_true)
 
 
 # input noise at 10 khz, referred to a current source at elec
 
-def input_noise(p, z_source=None, f=F_STIM):
-    z_sensor = sensor_impedance() if z_source is None else z_source
-    multiplier = p.multiplier_noise_v_rthz / abs(transimpedance(p, z_sensor, f))
+def input_noise(p, source=None, f=F_STIM):
+    z_source = impedance(RANDLES if source is None else source, f)
+    multiplier = p.multiplier_noise_v_rthz / abs(transimpedance(p, z_source, f))
     return math.hypot(p.tia_noise_a_rthz, multiplier)
 
 

@@ -49,8 +49,16 @@ def test_double_step_halves_counts(plan):
 
 
 def test_double_transresistance_halves_counts(plan):
-    cal_i, _ = model.frame_counts(plan.replace(rm_ohm=2 * plan.rm_ohm), calibration.R_CAL)
+    double = plan.replace(rm_ohm=2 * plan.rm_ohm)
+    cal_i, _ = model.frame_counts(double, model.steady_tia_output(double, calibration.R_CAL))
     assert abs(cal_i - 46) <= 1
+
+
+def test_steady_state_agrees_with_the_bench(plan):
+    bench = model.conversion(plan)
+    steady = model.steady_conversion(plan)
+    assert abs(bench["cal"][0] - steady["cal"][0]) <= 1
+    assert abs(bench["sensor"][0] - steady["sensor"][0]) <= 1
 
 
 def test_swapped_reference_edge_flips_phase(plan):
@@ -63,14 +71,14 @@ def test_swapped_reference_edge_flips_phase(plan):
 
 
 def test_resistor_and_capacitor_signs(plan):
-    resistor = model.frame_counts(plan, 200e3)
-    capacitor = model.frame_counts(plan, 1 / (2j * math.pi * model.F_STIM * 80e-12))
+    resistor = model.frame_counts(plan, model.steady_tia_output(plan, 200e3))
+    capacitor = model.frame_counts(plan, model.steady_tia_output(plan, 1 / (2j * math.pi * model.F_STIM * 80e-12)))
     assert resistor[0] > 40 and abs(resistor[1]) <= 2
     assert capacitor[1] > 40 and abs(capacitor[0]) <= 3
 
 
 def test_drop_rule_and_frame_end(plan):
-    _, _, traces = model.frame_counts(plan, calibration.R_CAL, record=True)
+    _, _, traces = model.frame_counts(plan, model.steady_tia_output(plan, calibration.R_CAL), record=True)
     steps_i = traces[0][:, 1]
     steps_q = traces[1][:, 1]
     assert steps_i[0] == 0 and steps_q[0] == 0
@@ -80,15 +88,16 @@ def test_drop_rule_and_frame_end(plan):
 
 
 def test_leak_lowers_count(plan):
-    held = model.frame_counts(plan, calibration.R_CAL)[0]
-    leaky = model.frame_counts(plan.replace(hold_tau_s=20e-6), calibration.R_CAL)[0]
+    x = model.steady_tia_output(plan, calibration.R_CAL)
+    held = model.frame_counts(plan, x)[0]
+    leaky = model.frame_counts(plan.replace(hold_tau_s=20e-6), x)[0]
     assert leaky < held - 2
 
 
 def test_offsets_cancel_over_the_frame(plan):
     offset = plan.replace(pair_offset_v=2e-3, load_offset_a=5e-9, tia_offset_v=1e-3)
-    assert abs(model.frame_counts(offset, calibration.R_CAL)[0] - model.frame_counts(plan, calibration.R_CAL)[0]) <= 1
-    still = model.frame_counts(offset, 1e15)
+    assert abs(model.conversion(offset)["cal"][0] - model.conversion(plan)["cal"][0]) <= 1
+    still = model.frame_counts(offset, model.steady_tia_output(offset, 1e15))
     assert abs(still[0]) <= 1 and abs(still[1]) <= 1
 
 
@@ -112,7 +121,7 @@ def test_noise_sum(plan):
     quiet = plan.replace(multiplier_noise_v_rthz=0.0)
     assert model.input_noise(quiet) == pytest.approx(plan.tia_noise_a_rthz)
     alone = plan.replace(tia_noise_a_rthz=0.0)
-    zt = abs(model.transimpedance(plan, model.sensor_impedance()))
+    zt = abs(model.transimpedance(plan, model.impedance(model.RANDLES)))
     assert model.input_noise(alone) == pytest.approx(plan.multiplier_noise_v_rthz / zt)
     assert 0.35e-12 < model.input_noise(alone) < 0.45e-12
 
