@@ -3,6 +3,7 @@ VVP ?= vvp
 BUILD := build/rtl
 VENV := build/venv
 comma := ,
+space := $(empty) $(empty)
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -11,7 +12,7 @@ BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 TB := rtl/tb/ctrl_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout channel test pytest signoff crossings stress transfer clean-rtl
+.PHONY: all cosim logic layout channel test pytest signoff crossings stress transfer model-records clean-rtl
 
 all: cosim logic
 
@@ -124,3 +125,24 @@ test: pytest signoff
 
 clean-rtl:
 	rm -rf $(BUILD)
+
+# the model's records, outside CI: the model bench at the three sign-off corners (one transistor
+# conversion each, about 15 minutes on one thread), then the records on each corner's parameters.
+# A stopped conversion still leaves its parameters, so the exit status of signoff sim is ignored here.
+# MODEL_SIM=0 writes the records from the runs already in MODEL_RUNS
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_JOBS ?= 2
+MODEL_RUNS ?= build/model/runs
+MODEL_SIM ?= 1
+MODEL_COMMIT ?= $(shell git describe --always --dirty)
+
+model-records: cosim layout $(VENV)/ok
+ifeq ($(MODEL_SIM),1)
+	mkdir -p build/model
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml model \
+		--corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0 -j $(MODEL_JOBS) --out $(MODEL_RUNS) \
+		> build/model/summary.txt 2>&1
+endif
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python -m gwalock.model_records \
+		$(foreach corner,$(MODEL_CORNERS),--corner $(corner) $(MODEL_RUNS)/spec/model/$(corner)/parameters.json \
+		"signoff sim signoff/gwalock.toml model --corner $(corner) on $(MODEL_COMMIT)") > doc/model_records.md

@@ -187,3 +187,29 @@ def test_figures_and_missing_figure():
     assert values == {"rf_ohm": 999297.0}
     with pytest.raises(bench.BenchError):
         bench.need(values, ["rf_ohm", "cf_f"], "tia")
+
+
+# the records
+
+def test_records_full_scale_and_overload(plan):
+    from gwalock import model_records
+    assert model_records.within_full_scale(100e3)
+    assert not model_records.within_full_scale(50e3)
+    assert not model_records.within_full_scale({"rs": 10e3, "rct": 200e3, "cdl": 200e-12})
+    cal, count, expected = model_records.overload(plan)
+    assert expected == 2 * cal
+    assert 0.8 * expected < count < expected
+
+
+def test_records_draws_repeat(plan):
+    from gwalock import model_records
+    first = model_records.mismatch(plan, draws=3)
+    again = model_records.mismatch(plan, draws=3)
+    assert np.array_equal(first, again)
+    assert first.shape == (3, 6)
+
+
+def test_records_missing_parameters_fail(capsys):
+    from gwalock import model_records
+    assert model_records.main(["--corner", "tt", case("absent.json"), "no run"]) == 1
+    assert "no parameter file" in capsys.readouterr().err

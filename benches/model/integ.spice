@@ -1,4 +1,4 @@
-model integ: capacitance from a bench current, the steps and the hold, zero input
+model integ: steps across zero, capacitance from a bench current, and the hold, zero input
 .include ../../spice/gwalock_core.spice
 .include ../../spice/gwalock_bias.spice
 
@@ -27,19 +27,21 @@ vlob lob 0 {vdd}
 vch ch 0 0
 vchb chb 0 {vdd}
 
-* reset until 5 us; an up step from 6 us and a down step from 10 us, one clock each;
-* a bench current into intp and out of intn from 14.5 to 18.5 us, reversed from 20.5 to 24.5 us;
-* an up step from 28 us, then the hold with no input to 113 us
-vup up 0 pwl(0 0 6u 0 {6u+tr} {vdd} 8.5u {vdd} {8.5u+tr} 0 28u 0 {28u+tr} {vdd} 30.5u {vdd} {30.5u+tr} 0)
-vupb upb 0 pwl(0 {vdd} 6u {vdd} {6u+tr} 0 8.5u 0 {8.5u+tr} {vdd} 28u {vdd} {28u+tr} 0 30.5u 0 {30.5u+tr} {vdd})
-vdn dn 0 pwl(0 0 10u 0 {10u+tr} {vdd} 12.5u {vdd} {12.5u+tr} 0)
-vdnb dnb 0 pwl(0 {vdd} 10u {vdd} {10u+tr} 0 12.5u 0 {12.5u+tr} {vdd})
-vrs rs 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 13u 0 {13u+tr} {vdd} 14u {vdd} {14u+tr} 0
-+ 19.5u 0 {19.5u+tr} {vdd} 20u {vdd} {20u+tr} 0 26u 0 {26u+tr} {vdd} 27u {vdd} {27u+tr} 0)
-vrsb rsb 0 pwl(0 0 5u 0 {5u+tr} {vdd} 13u {vdd} {13u+tr} 0 14u 0 {14u+tr} {vdd}
-+ 19.5u {vdd} {19.5u+tr} 0 20u 0 {20u+tr} {vdd} 26u {vdd} {26u+tr} 0 27u 0 {27u+tr} {vdd})
-iin intn_i intp_i pwl(0 0 14.5u 0 {14.5u+tr} 40n 18.5u 40n {18.5u+tr} 0
-+ 20.5u 0 {20.5u+tr} -40n 24.5u -40n {24.5u+tr} 0)
+* reset until 5 us, then a bench current into intp and out of intn from 5.5 to 8.6 us that leaves
+* the integrator near its upper threshold, so that the up step from 9 us and the down step from 13 us
+* each cross zero as the channel's steps do; a step's charge depends on where it starts
+* the bench current of each sign from 17.5 and from 23.5 us, each after a reset, for the capacitance;
+* an up step from 30 us, then the hold with no input to 115 us
+vup up 0 pwl(0 0 9u 0 {9u+tr} {vdd} 11.5u {vdd} {11.5u+tr} 0 30u 0 {30u+tr} {vdd} 32.5u {vdd} {32.5u+tr} 0)
+vupb upb 0 pwl(0 {vdd} 9u {vdd} {9u+tr} 0 11.5u 0 {11.5u+tr} {vdd} 30u {vdd} {30u+tr} 0 32.5u 0 {32.5u+tr} {vdd})
+vdn dn 0 pwl(0 0 13u 0 {13u+tr} {vdd} 15.5u {vdd} {15.5u+tr} 0)
+vdnb dnb 0 pwl(0 {vdd} 13u {vdd} {13u+tr} 0 15.5u 0 {15.5u+tr} {vdd})
+vrs rs 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 16u 0 {16u+tr} {vdd} 17u {vdd} {17u+tr} 0
++ 22u 0 {22u+tr} {vdd} 23u {vdd} {23u+tr} 0 28u 0 {28u+tr} {vdd} 29u {vdd} {29u+tr} 0)
+vrsb rsb 0 pwl(0 0 5u 0 {5u+tr} {vdd} 16u {vdd} {16u+tr} 0 17u 0 {17u+tr} {vdd}
++ 22u {vdd} {22u+tr} 0 23u 0 {23u+tr} {vdd} 28u {vdd} {28u+tr} 0 29u 0 {29u+tr} {vdd})
+iin intn_i intp_i pwl(0 0 5.5u 0 {5.5u+tr} 40n 8.6u 40n {8.6u+tr} 0
++ 17.5u 0 {17.5u+tr} 40n 21.5u 40n {21.5u+tr} 0 23.5u 0 {23.5u+tr} -40n 27.5u -40n {27.5u+tr} 0)
 rd1 up upd 1k
 rd2 upb upbd 1k
 rd3 dn dnd 1k
@@ -63,34 +65,34 @@ cl4 intn_q 0 20f
 .option method=gear reltol=1e-4
 .control
 save v(intp_i) v(intn_i)
-tran 10n 113u
+tran 10n 115u
 let di = v(intp_i) - v(intn_i)
 
-* steps, less the drift between them
-meas tran i0 find di at=5.9u
-meas tran i1 find di at=8.7u
-meas tran i2 find di at=9.9u
-meas tran i3 find di at=12.7u
-let drift = (i2 - i1) / 1.2u
-let up_v = i0 - i1 + drift * 2.8u
-let down_v = i3 - i2 - drift * 2.8u
+* steps across zero; the leak's share cancels about zero and the offset current is left in
+meas tran a0 find di at=8.9u
+meas tran a1 find di at=11.6u
+meas tran b0 find di at=12.9u
+meas tran b1 find di at=15.6u
+let up_v = a0 - a1
+let down_v = b1 - b0
 echo "step_up_v = $&up_v"
 echo "step_down_v = $&down_v"
+echo "step_start_v = $&a0"
 
 * slopes with the bench current of each sign; the multiplier's offset current cancels in the difference
-meas tran ia0 find di at=15u
-meas tran ia1 find di at=18u
-meas tran ib0 find di at=21u
-meas tran ib1 find di at=24u
+meas tran ia0 find di at=18u
+meas tran ia1 find di at=21u
+meas tran ib0 find di at=24u
+meas tran ib1 find di at=27u
 let slope_a = (ia1 - ia0) / 3u
 let slope_b = (ib1 - ib0) / 3u
 let cside = 4 * 40n / (slope_a - slope_b)
 echo "c_side_f = $&cside"
 
 * hold time from three samples 40 us apart, so the decay's end point drops out
-meas tran ih0 find di at=32u
-meas tran ih1 find di at=72u
-meas tran ih2 find di at=112u
+meas tran ih0 find di at=34u
+meas tran ih1 find di at=74u
+meas tran ih2 find di at=114u
 let ratio = (ih0 - ih1) / (ih1 - ih2)
 if ratio > 1
   let tau = 40u / ln(ratio)
