@@ -6,7 +6,11 @@ import subprocess
 import sys
 import time
 
-import numpy as np
+# numpy on one thread, as every simulation here
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, ROOT)
@@ -214,6 +218,10 @@ def main():
     print(f"transistor_cal_count_q = {counts['count_q_cal']}")
     print(f"transistor_count_i = {counts['count_i_sensor']}")
     print(f"transistor_count_q = {counts['count_q_sensor']}")
+    measured = model.calibrate((counts["count_i_cal"], counts["count_q_cal"]),
+                               (counts["count_i_sensor"], counts["count_q_sensor"]), result["y_true"])
+    print(f"transistor_re_error_pct = {measured['re_error_pct']:.4g}")
+    print(f"transistor_phase_error_deg = {measured['phase_error_deg']:.4g}")
     if counts["count_i_sensor"] == 0:
         raise BenchError("the transistors' sensor count_i is zero, so the error has no reference")
     error = 100 * abs(result["sensor"][0] - counts["count_i_sensor"]) / abs(counts["count_i_sensor"])
