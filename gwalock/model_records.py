@@ -17,7 +17,8 @@ OVERLOAD_OHM = 50e3
 DRAWS = 100
 SEED = 1
 
-# one-sigma spreads of the block parameters, from the design notes' recorded samples
+# one-sigma spreads of the block parameters, set from the spreads that the design notes record
+# (transconductance and step copies in iq_gain's samples, load offsets, the comparators' 3 mV)
 SIGMA = {
     "rm_ohm": 0.01,
     "step_up_c": 0.025,
@@ -98,7 +99,9 @@ def corner_section(corner, p, run):
               f"largest phase error {max(row[4] for row in sweep):.2f} deg.", ""]
 
     lines += ["### Real-part error over the sensor", "",
-              "Rs is 10 kOhm. A blank cell lies beyond full scale (100 nA at 10 mV).", "",
+              "Rs is 10 kOhm. A blank cell lies beyond full scale (100 nA at 10 mV). The error is taken over the "
+              "real part, which falls to a few percent of the admittance at large Rct, where one count of "
+              "count_i is several percent of it.", "",
               "| Rct \\ Cdl | " + " | ".join(f"{cdl * 1e12:.0f} pF" for cdl in CDL_F) + " |",
               "|---|" + "---|" * len(CDL_F)]
     grid = randles_grid(p)
@@ -127,7 +130,9 @@ def corner_section(corner, p, run):
     table = mismatch(p)
     lines += ["### Spread over block-parameter draws", "",
               f"{DRAWS} draws with seed {SEED}, each parameter normal about its value at this corner with the "
-              "sigma below, the same draw on both paths.", "",
+              "sigma below, the same draw on both paths. The sigmas are set from the spreads that doc/notes.md "
+              "records (iq_gain's mismatch samples, the load offset currents, the comparators' sizing), not from "
+              "sampled block simulations, and the model has no I/Q mismatch.", "",
               "| Parameter | Sigma |", "|---|---|"]
     for name, sigma in SIGMA.items():
         lines.append(f"| {name} | {sigma * 100:.1f} % |" if name in RELATIVE else f"| {name} | {sigma:.3g} |")

@@ -208,3 +208,17 @@ The frames share one run because every run pays for its wake-up and its own cali
 
 ## Logic bench gave no figure when its testbench failed
 With the planted logic fault applied (tests/faults/ctrl_frame_end_drop.patch), the fault's copy of the logic_bench row ended in an error rather than a miss: `make logic` then exited with 2 because it failed on a non-zero figure, and signoff reads a failed command as a run with no value, so the fault would not have counted as caught. Fix: `make logic` fails only when a figure is missing and leaves the judgement to the limits. `signoff sim signoff/gwalock.toml logic` on the patched tree of f0d4570 then read failures = 5 and missed logic_bench, the clean tree read 0 and 0, and the copy that `signoff run --only faults` planted on b4bceab missed logic_bench with 5 as well.
+
+## Model missed the sensor's switch-in transient
+The first channel model took both frames in the steady state. It was checked against a copy of the tt channel deck without xtrtol=3 that also saved vtia, the integrator and the logic's step signals (run by hand, extracted core, counts 80 and 1 for the calibration frame, 40 and 37 for the sensor). At the start of the sensor frame vtia reached the steady state only after about 3 us, rising from 4 mV while the steady state was at 44 mV. Cdl is switched in discharged, and at that phase the sensor's current is carried by only 0.45 mV across Cdl, which it reaches with the time constant (Rs || Rct) Cdl of 0.76 us on top of the TIA's own settling. The steady-state model therefore put 16 to 22 mV more on the integrator in the first two clocks, and its decisions parted from the transistors' from the third clock. At ss_cold it read 46 on the sensor's count_i against the transistors' 45 (2.2 %, signoff sim signoff/gwalock.toml model --corner ss_cold on 635e5ef).
+
+Fix: the TIA and the source network run in the time domain (scipy.signal.lsim) from the stimulus start, with the sensor switched in as on the bench. At tt the model then takes the same steps as the transistors for the first 13 clocks of the calibration frame and the first 34 of the sensor frame, with the integrator within 2 mV of theirs at each falling edge, and at ss_cold it reads 45.
+
+## Full-scale count traced to the step charge
+The model bench's block decks at tt (signoff sim signoff/gwalock.toml model --corner tt on 774b0c2, extracted core) explain most of the calibration count of 80 against 92 in the plan. The multiplier's transresistance is 1.24 MOhm rather than 1.39, which raises the count by 12 %. A step moves 251 fC up and 253 fC down rather than 200 fC, which lowers it by 20 %. With the bench's ideal 80 nA diodes in place of the bias block (iq_gain), a step moves 139 mV on the same 3.24 pF a side, about 225 fC, so about half of the excess comes from the step sources and their switches and half from the bias block's step reference. Neither share was traced further. The counts scale as the transresistance's inverse over the step charge, which the calibration removes. Each side of the integrator carries 3.24 pF with its wiring and loads, against 3 pF drawn.
+
+## Multiplier noise deck lost its operating point
+The mult deck held the I integrator's nodes on 100 MOhm for its noise run, and the operating point failed ('Too many iterations without convergence') at tt. With 10 MOhm it converges. The bench takes the two resistors' own noise, R_m sqrt(2kT/R) referred to vtia (36 nV/rtHz at tt against 377 nV/rtHz), out in power.
+
+## Model counts slightly more charge than the circuit
+Replayed with the transistors' own step sequence from the same tt run, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above. Most of the difference builds up in clocks where the integrator sits 150 to 190 mV from zero. The model's calibration count reads one above the transistors' at ss_cold (88 against 87) and at ff_hot (70 against 69). Tried: a copy of the mult deck held the I integrator's nodes apart by up to 250 mV, with x at zero and at 100 mV of each sign, at tt and ff_hot. The leak stays linear (7.2 to 7.6 nS at tt, 9.9 to 10.4 nS at ff_hot), and the multiplier's gain moves by at most 0.2 %, so the extra loss is not in the multiplier's dc transfer. Its cause is not found, and the model leaves it out.

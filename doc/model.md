@@ -1,0 +1,43 @@
+# Channel model
+
+gwalock/model.py is a numpy and scipy model of one channel's conversion. It takes its parameters from block simulations at the corner in hand, and the model bench (benches/model/bench.py, `[[bench]] name = "model"` in signoff/gwalock.toml) compares its sensor count_i with one transistor conversion at the same corner. The model is used for the records that are too long for transistors (doc/model_records.md).
+
+## Equations
+
+The TIA is the OTA with one pole, A(s) = A0 / (1 + s A0 / wgbw), driving Rf parallel Cf into elec, which also carries its own capacitance and the bench's 2 pF. The source network (the calibration resistor, or Rs in series with Rct parallel Cdl) is driven by the 10 mV stimulus. These form a linear system of three states (the voltage across Cdl, elec and the OTA output), which scipy.signal.lsim runs as the channel bench does. The stimulus starts half a clock before the first frame, in phase with ref_i. The sensor is switched in half a clock before its frame with Cdl discharged, so its frame starts with the same transient as on the bench. The multiplier input is x = vref - vtia, plus the TIA's output offset.
+
+The multiplier delivers a differential current of (u - a3 u^3) / R_m, with u = x + the pair's offset, signed by lo (lo = 0 steers vtia's device to outp), plus the load offset current. The output chopper signs the sum by chop. The integrator's differential voltage moves by 2 I / C for a current I into one side and out of the other, and leaks to zero with the hold time constant.
+
+At every falling clock edge the differential is compared with the upper and lower trip points. The logic reads the decision at the next rising edge, and a step then moves its charge for exactly one clock, up steps and down steps each with their own charge. The counting follows rtl/gwalock_ctrl.sv: no step at the frame start, a step pending at its own path's reference edge is dropped, and the decision at the last falling edge of the frame is counted with no step. lo_i = NOT ref_i XOR chop and lo_q = ref_q XOR chop are registered on rising edges, chop is set at the frame start and toggles at every ref_i rise, and the frame reset clears the integrator for 0.1 us. Each clock is integrated in 50 substeps with the exact exponential leak.
+
+The counts of the calibration and sensor frames go through the single complex calibration of gwalock/calibration.py. The noise estimate adds, in power, the TIA's input-referred current noise with the sensor at 10 kHz and the I multiplier's input-referred voltage noise divided by the transimpedance at 10 kHz. Both come from .noise, with the choppers static, so the figure is an estimate.
+
+## Parameters
+
+The bench writes the parameters to parameters.json in its run folder and the model reads them back from there. A missing or garbled file, a missing or unknown name, a value that is not a finite number, or a value of the wrong sign stops the model with a message.
+
+| Parameter | Deck | How it is measured |
+|---|---|---|
+| rf_ohm, cf_f | tia | feedback current over the voltage across Rf and Cf, real part at 10 Hz, imaginary part at 100 kHz |
+| ota_gain, ota_gbw_hz | tia | vtia over vref - elec at 10 Hz, and its magnitude times frequency at 100 kHz |
+| c_elec_f | tia | elec's admittance at 100 kHz, less the calibration resistor and the bench's 2 pF |
+| tia_offset_v | tia | vref - vtia at the operating point, calibration resistor connected |
+| tia_noise_a_rthz | tia | .noise at 10 kHz referred to a current source at elec, sensor connected |
+| rm_ohm, cubic_per_v2, pair_offset_v, load_offset_a | mult | dc sweep of vtia with the I integrator nodes held at vcm, for lo = 0 and lo = 1, fitted by a cubic within 1.3 times the corner's full-scale swing |
+| multiplier_noise_v_rthz | mult | .noise at 10 kHz of the I integrator's differential, referred to vtia, with its nodes on 10 MOhm, whose own noise is taken out |
+| c_side_f | integ | slopes under a 40 nA bench current of each sign into one side and out of the other |
+| step_up_c, step_down_c | integ | one up and one down step across zero, each from near its trip point, times c_side_f / 2 |
+| hold_tau_s | integ | decay after one step, from three samples 40 us apart |
+| upper_v, lower_v | cmp | the differential at the first deciding edge and the one before, averaged, on a ramp of 0.6 mV a clock, with four comparators on the bias block's thresholds |
+
+Every deck runs the extracted core and the schematic TIA, bias block and comparators of the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the bias block awake and istep from the channel bench's source.
+
+## Model bench
+
+The bench runs the four decks (about 2.5 minutes together), writes and reads the parameters, runs the model on both frames, and then runs the channel bench's own deck (benches/channel.spice with the analog top and the logic inlined, as signoff inlines them) on the same corner. It prints the parameters, the model's and the transistors' counts and errors, the model's noise estimate and count_error_pct. When the transistor conversion stops or gives no counts, the bench exits with an error and prints no count_error_pct, so the row fails.
+
+RESULTS
+
+## Limits of the model
+
+The model treats both paths as identical and draws no mismatch of its own. It has no comparator noise, metastability or kick on the integrator, no charge injection beyond what the measured step charge contains, and no clock delay from the logic (10 ns). Its leak is linear, which a dc test with the integrator nodes held apart by up to 250 mV supports (doc/notes.md). Replayed with the transistors' own step sequence at tt, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above, so it counts slightly more charge than the circuit.
