@@ -35,6 +35,8 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69
 | TIA output at ready against its settled swing | at most 1 % | 0.10 % | 0.58 % | 0.15 % | extracted core, signoff run |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
+| Model against transistors, sensor count_i (model_agreement) | at most 3 % | no figure (conversion stopped at 71.26 us); 0 % (40 and 40) from the same deck without xtrtol=3, run by hand | 0 % (45 and 45) | 0 % (34 and 34) | model and extracted core, `signoff sim signoff/gwalock.toml model` of 774b0c2 (doc/model.md) |
+| Input noise at 10 kHz, the model's sum of block .noise | | 0.597 | 0.554 | 0.700 | model, `signoff sim ... model` of 774b0c2 |
 | Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 138.7 | 124.0 | 156.7 | extracted core, signoff run of core.toml |
 | Counts: calibration resistor, sensor I and Q | | no figure | 87, 45, 39 | 69, 34, 33 | extracted core, signoff run |
 | Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | stopped and 0.56 % | stopped and 1.65 % | extracted core, signoff run |
@@ -43,7 +45,7 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69
 | Usable input range, I path (residue-corrected within 1 % of full scale) | | 1.25 times full scale | at least 0.3 (run stopped) | at least 0.15 (run stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 | Offset of the transfer line from 0.15 to 1 times full scale, I and Q | 0.15 count (budget) | 0.20 and -0.07 count | no fit (runs stopped) | no fit (runs stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 
-Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). The stops of this netlist are not traced yet. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate on the netlist before the power-down changes (make stress, outside CI, 4 of 22 runs stopped). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change.
+Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). The stops of this netlist are not traced yet. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate on the netlist before the power-down changes (make stress, outside CI, 4 of 22 runs stopped). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change. The model bench runs the channel bench's deck for its transistor conversion, so at tt it stops at the same 71.26 us and prints no count_error_pct.
 
 The calibration resistor counts about 80 at tt, against 92 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI before the latest power-down and step-source changes.
 
@@ -60,12 +62,15 @@ Supply current is taken over the sensor frame with the step reference included, 
 | benches/ | ngspice decks, one a bench; channel_post.py computes the admittance errors |
 | gwalock/calibration.py | single complex calibration and error arithmetic |
 | gwalock/stress.py | writer of the channel's stress record |
+| gwalock/model.py | numpy and scipy model of the channel's counts, errors and noise |
+| gwalock/model_records.py | writer of the model's records (doc/model_records.md) |
+| benches/model/ | the model bench: block decks and the command that runs them, the model and one transistor conversion |
 | tests/ | pytest tests, their cases, and the fault patches under tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | klayout.db scripts that draw the matched core and plot it |
 | crossings/ | the crossing corners run outside CI, and the writer of their table |
 | records/ | records too long for CI (count against input amplitude), their configuration and the writer of their tables |
-| doc/ | design notes, the design review table, the corner crossings, the transfer record and the core's layout plot |
+| doc/ | design notes, the design review table, the corner crossings, the transfer record, the model and its records, and the core's layout plot |
 
 ## Ports
 
@@ -100,4 +105,4 @@ and one runs the tests that CI runs, the pytest suite and `signoff run` whole on
 
 Both build the logic from source and make their Python environment in build/venv first, and `make test` draws the core into build/gds/gwalock_core.gds with KLayout (`make layout`). The GDS is never committed. `.ci/run` installs the system packages and then runs `make test`.
 
-Four targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores). `make stress` runs the channel at the sign-off corners, with the forced offsets, on ten mismatch samples under a second seed and at the crossing corners, and writes doc/channel_stress.md with every run's outcome (about 80 minutes on three cores). `make transfer` converts ten frames on stepped resistors for each path at the three sign-off corners and writes doc/transfer.md (about 65 minutes a run at tt, six runs).
+Five targets are not part of CI. `make doc/gwalock_core.png` redraws the layout plot, and `make crossings` runs every bench once at the four crossing corners of crossings/gwalock_crossings.toml and writes doc/corner_crossings.md (about 40 minutes on four cores). `make stress` runs the channel at the sign-off corners, with the forced offsets, on ten mismatch samples under a second seed and at the crossing corners, and writes doc/channel_stress.md with every run's outcome (about 80 minutes on three cores). `make transfer` converts ten frames on stepped resistors for each path at the three sign-off corners and writes doc/transfer.md (about 65 minutes a run at tt, six runs). `make model-records` runs the model bench at the three sign-off corners (about 17 minutes a corner, two at a time) and writes doc/model_records.md from each corner's parameters: the sensor's phase against the frame, the real-part error over Rct and Cdl, the overload at twice full scale and the spread over 100 draws of the block parameters (`MODEL_SIM=0 MODEL_RUNS=...` reuses earlier runs).

@@ -36,7 +36,40 @@ Every deck runs the extracted core and the schematic TIA, bias block and compara
 
 The bench runs the four decks (about 2.5 minutes together), writes and reads the parameters, runs the model on both frames, and then runs the channel bench's own deck (benches/channel.spice with the analog top and the logic inlined, as signoff inlines them) on the same corner. It prints the parameters, the model's and the transistors' counts and errors, the model's noise estimate and count_error_pct. When the transistor conversion stops or gives no counts, the bench exits with an error and prints no count_error_pct, so the row fails.
 
-RESULTS
+## Results
+
+Every figure below comes from `signoff sim signoff/gwalock.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit 774b0c2 (extracted core, the other blocks schematic), unless its row says otherwise. The block decks took 2.3 to 2.4 minutes a corner, and the transistor conversion 14.3 minutes at ss_cold and 13.7 minutes at ff_hot with two runs side by side, so a corner's bench takes about 16.5 minutes.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rf (MOhm) | 0.9993 | 1.3218 | 0.6757 |
+| Cf (pF) | 1.025 | 1.125 | 0.925 |
+| OTA gain at 10 Hz (dB) | 95.9 | 96.8 | 87.1 |
+| OTA GBW (MHz) | 9.81 | 7.21 | 12.32 |
+| TIA output offset, vref - vtia (mV) | -1.63 | -1.07 | -3.52 |
+| elec's own capacitance (pF) | 0.445 | 0.415 | 0.500 |
+| R_m (MOhm) | 1.2404 | 1.5919 | 0.9118 |
+| Cubic term (1/V2) | 0.651 | 0.788 | 0.634 |
+| Pair offset (mV) and load offset (nA) | 0.007 and 0.000 | 0.032 and 0.000 | 0.001 and 0.000 |
+| Integrator, each side (pF) | 3.242 | 3.522 | 2.955 |
+| Hold time constant (us) | 213.8 | 326.8 | 142.6 |
+| Up and down step (fC) | 251.3 and 253.2 | 235.5 and 236.7 | 265.7 and 268.4 |
+| Trip points (mV) | +/-73.9 | +/-67.2 | +/-80.2 |
+| TIA noise with the sensor (pA/rtHz) | 0.464 | 0.456 | 0.504 |
+| Multiplier noise at vtia (nV/rtHz) | 377 | 416 | 328 |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model: calibration count_i, count_q | 80, 1 | 88, -3 | 70, 3 |
+| Model: sensor count_i, count_q | 40, 37 | 45, 39 | 34, 33 |
+| Transistors: calibration count_i, count_q | no counts (stopped at 71.26 us) | 87, -3 | 69, 2 |
+| Transistors: sensor count_i, count_q | no counts | 45, 39 | 34, 33 |
+| count_error_pct (limit 3 %) | no figure | 0 | 0 |
+| Model: real-part error, phase error | 1.55 %, 0.36 deg | 0.46 %, 0.46 deg | 1.41 %, 0.72 deg |
+| Transistors: real-part error, phase error | no figure | 0.65 %, 0.48 deg | 1.65 %, 0.07 deg |
+| Model: input noise at 10 kHz (pA/rtHz) | 0.597 | 0.554 | 0.700 |
+
+At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 71.26 us, inside the calibration frame, as the channel bench does at tt (doc/notes.md), so the row has no figure there. A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 13.5 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
 
 ## Limits of the model
 
