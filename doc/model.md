@@ -71,6 +71,10 @@ Every figure below comes from `signoff sim signoff/gwalock.toml model --corner t
 
 At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 71.26 us, inside the calibration frame, as the channel bench does at tt (doc/notes.md), so the row has no figure there. A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 13.5 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
 
+## Records
+
+`make model-records` writes doc/model_records.md from the parameters of the three runs above. On the model alone, the sensor's phase swept against the frame moves the admittance error by at most 2.0 % of its magnitude at tt, 2.5 % at ss_cold and 2.8 % at ff_hot. Over Rct from 100 kOhm to 2 MOhm and Cdl from 20 to 200 pF within full scale the real-part error reaches 9.7 to 16.2 %, where the real part is a few percent of the admittance and one count of count_i is several percent of it. At twice full scale a 50 kOhm resistor counts 5.6 % (tt), 14.2 % (ss_cold) and 2.9 % (ff_hot) short of twice the calibration count, with no flag. Over 100 draws of the block parameters, with sigmas set from the spreads that doc/notes.md records, the real-part error exceeds 5 % in 3 draws at tt, 2 at ss_cold and 4 at ff_hot (at most 5.9, 7.4 and 7.1 %), mostly where the up step is drawn far from its value, and the phase error stays under 3 deg.
+
 ## Limits of the model
 
 The model treats both paths as identical and draws no mismatch of its own. It has no comparator noise, metastability or kick on the integrator, no charge injection beyond what the measured step charge contains, and no clock delay from the logic (10 ns). Its leak is linear, which a dc test with the integrator nodes held apart by up to 250 mV supports (doc/notes.md). Replayed with the transistors' own step sequence at tt, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above, so it counts slightly more charge than the circuit.
