@@ -221,7 +221,7 @@ The model bench's block decks at tt (signoff sim signoff/gwalock.toml model --co
 The mult deck held the I integrator's nodes on 100 MOhm for its noise run, and the operating point failed ('Too many iterations without convergence') at tt. With 10 MOhm it converges. The bench takes the two resistors' own noise, R_m sqrt(2kT/R) referred to vtia (36 nV/rtHz at tt against 377 nV/rtHz), out in power.
 
 ## Model counts slightly more charge than the circuit
-Replayed with the transistors' own step sequence from the same tt run, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above. Most of the difference builds up in clocks where the integrator sits 150 to 190 mV from zero. The model's calibration count reads one above the transistors' at ss_cold (88 against 87) and at ff_hot (70 against 69). Tried: a copy of the mult deck held the I integrator's nodes apart by up to 250 mV, with x at zero and at 100 mV of each sign, at tt and ff_hot. The leak stays linear (7.2 to 7.6 nS at tt, 9.9 to 10.4 nS at ff_hot), and the multiplier's gain moves by at most 0.2 %, so the extra loss is not in the multiplier's dc transfer. Its cause is not found, and the model leaves it out.
+Replayed with the transistors' own step sequence from the same tt run, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above. Most of the difference builds up in clocks where the integrator sits 150 to 190 mV from zero. The model's calibration count reads one above the transistors' at ss_cold (88 against 87) and at ff_hot (70 against 69). Tried: a copy of the mult deck held the I integrator's nodes apart by up to 250 mV, with x at zero and at 100 mV of each sign, at tt and ff_hot. The leak stays linear (7.2 to 7.6 nS at tt, 9.9 to 10.4 nS at ff_hot), and the multiplier's gain moves by at most 0.2 %, so the extra loss is not in the multiplier's dc transfer. A copy of the integ deck at tt with the I path's two comparators clocked at 400 kHz in place of its 20 fF loads moved the same charge over an up and a down step (505 fC against 504 fC), with 3.31 pF a side against 3.24 pF and a hold time constant of 203 us against 214 us, which changes a frame by under 0.1 count, so the comparators' kick is not the cause either. The cause is not found, and the model leaves it out.
 
 ## Model bench's conversion stops at tt
 The model bench runs the channel bench's own deck for its transistor conversion, and at tt it stops as the channel bench does, with 'timestep too small ... cause unrecorded' at 71.26 us inside the calibration frame (signoff sim signoff/gwalock.toml model --corner tt on 774b0c2, extracted core). The bench then prints the model's figures but no count_error_pct, so model_agreement fails at tt and stays in signoff/pending. Nothing in the bench was changed to avoid the stop, which is the channel's own (channel-stops). A copy of the bench's deck without xtrtol=3, run by hand, ran through and read the model's counts exactly (80 and 1, 40 and 37).
