@@ -165,31 +165,6 @@ def tia_state_space(p, source):
     return a, b[:, None], c, np.zeros((1, 1))
 
 
-# the channel bench: the stimulus starts half a clock before the first frame, in phase with ref_i,
-# and each later source is switched in half a clock before its frame, with cdl discharged
-
-def bench_tia_output(p, sources, amplitude=STIMULUS_V):
-    """vref - vtia at the substeps' midpoints, one (FRAME_CLOCKS, SUBSTEPS) array a source."""
-    h = CLOCK_S / SUBSTEPS
-    span = FRAME_CLOCKS * SUBSTEPS * 2
-    state = np.zeros(3)
-    pieces = []
-    for number, source in enumerate(sources):
-        start = number * FRAME_CLOCKS * CLOCK_S - CLOCK_S / 2
-        # the last source runs half a clock past its frame, the others until the next is switched in
-        last = number == len(sources) - 1
-        offsets = np.arange(span + (SUBSTEPS if last else 0) + 1) * h / 2
-        drive = amplitude * np.sin(2 * math.pi * F_STIM * (start + offsets + CLOCK_S / 2))
-        state[0] = 0.0
-        _, x, states = signal.lsim(tia_state_space(p, source), drive, offsets, X0=state)
-        state = states[-1].copy()
-        pieces.append(x[:-1])
-    timeline = np.concatenate(pieces + [x[-1:]])
-    middles = timeline[SUBSTEPS + 1::2]
-    return [middles[number * FRAME_CLOCKS * SUBSTEPS:(number + 1) * FRAME_CLOCKS * SUBSTEPS]
-            .reshape(FRAME_CLOCKS, SUBSTEPS) + p.tia_offset_v for number in range(len(sources))]
-
-
 # multiplier
 
 def polarity(bit):
@@ -227,32 +202,6 @@ def step_current(p, step):
     if step < 0:
         return p.step_down_c / CLOCK_S
     return 0.0
-
-
-# references and chopping over one frame, registered on the rising edges 0 to FRAME_CLOCKS
-
-def references(q_lag=Q_LAG_CLOCKS):
-    k = np.arange(-1, FRAME_CLOCKS + 1)
-    ref_i = (k % PERIOD_CLOCKS < PERIOD_CLOCKS // 2).astype(int)
-    ref_q = ((k - q_lag) % PERIOD_CLOCKS < PERIOD_CLOCKS // 2).astype(int)
-    chop = ((k // PERIOD_CLOCKS) % 2 == 0).astype(int)
-    lo_i = (1 - ref_i) ^ chop
-    lo_q = ref_q ^ chop
-    edge_i = np.r_[False, ref_i[1:] != ref_i[:-1]]
-    edge_q = np.r_[False, ref_q[1:] != ref_q[:-1]]
-    return {"lo_i": lo_i[1:], "lo_q": lo_q[1:], "chop": chop[1:], "edge_i": edge_i[1:], "edge_q": edge_q[1:]}
-
-
-def substep_times():
-    h = CLOCK_S / SUBSTEPS
-    return (np.arange(FRAME_CLOCKS)[:, None] * SUBSTEPS + np.arange(SUBSTEPS)[None, :] + 0.5) * h
-
-
-def steady_tia_output(p, source, amplitude=STIMULUS_V, phase_deg=0.0):
-    """vref - vtia long after the source was connected; phase_deg advances the stimulus against ref_i."""
-    angle = 2 * math.pi * F_STIM * (substep_times() + CLOCK_S / 2) + math.radians(phase_deg)
-    gain = stimulus_gain(p, impedance(source))
-    return amplitude * np.imag(gain * np.exp(1j * angle)) + p.tia_offset_v
 
 
 # counting rules of one frame, as gwalock_ctrl applies them
@@ -299,6 +248,57 @@ def frame_counts(p, x, q_lag=Q_LAG_CLOCKS, record=False):
     return counts[0], counts[1]
 
 
+# the frame of 160 clocks: references and chopping, registered on the rising edges 0 to FRAME_CLOCKS
+
+def references(q_lag=Q_LAG_CLOCKS):
+    k = np.arange(-1, FRAME_CLOCKS + 1)
+    ref_i = (k % PERIOD_CLOCKS < PERIOD_CLOCKS // 2).astype(int)
+    ref_q = ((k - q_lag) % PERIOD_CLOCKS < PERIOD_CLOCKS // 2).astype(int)
+    chop = ((k // PERIOD_CLOCKS) % 2 == 0).astype(int)
+    lo_i = (1 - ref_i) ^ chop
+    lo_q = ref_q ^ chop
+    edge_i = np.r_[False, ref_i[1:] != ref_i[:-1]]
+    edge_q = np.r_[False, ref_q[1:] != ref_q[:-1]]
+    return {"lo_i": lo_i[1:], "lo_q": lo_q[1:], "chop": chop[1:], "edge_i": edge_i[1:], "edge_q": edge_q[1:]}
+
+
+def substep_times():
+    h = CLOCK_S / SUBSTEPS
+    return (np.arange(FRAME_CLOCKS)[:, None] * SUBSTEPS + np.arange(SUBSTEPS)[None, :] + 0.5) * h
+
+
+def steady_tia_output(p, source, amplitude=STIMULUS_V, phase_deg=0.0):
+    """vref - vtia long after the source was connected; phase_deg advances the stimulus against ref_i."""
+    angle = 2 * math.pi * F_STIM * (substep_times() + CLOCK_S / 2) + math.radians(phase_deg)
+    gain = stimulus_gain(p, impedance(source))
+    return amplitude * np.imag(gain * np.exp(1j * angle)) + p.tia_offset_v
+
+
+# the channel bench: the stimulus starts half a clock before the first frame, in phase with ref_i,
+# and each later source is switched in half a clock before its frame, with cdl discharged
+
+def bench_tia_output(p, sources, amplitude=STIMULUS_V):
+    """vref - vtia at the substeps' midpoints, one (FRAME_CLOCKS, SUBSTEPS) array a source."""
+    h = CLOCK_S / SUBSTEPS
+    span = FRAME_CLOCKS * SUBSTEPS * 2
+    state = np.zeros(3)
+    pieces = []
+    for number, source in enumerate(sources):
+        start = number * FRAME_CLOCKS * CLOCK_S - CLOCK_S / 2
+        # the last source runs half a clock past its frame, the others until the next is switched in
+        last = number == len(sources) - 1
+        offsets = np.arange(span + (SUBSTEPS if last else 0) + 1) * h / 2
+        drive = amplitude * np.sin(2 * math.pi * F_STIM * (start + offsets + CLOCK_S / 2))
+        state[0] = 0.0
+        _, x, states = signal.lsim(tia_state_space(p, source), drive, offsets, X0=state)
+        state = states[-1].copy()
+        pieces.append(x[:-1])
+    timeline = np.concatenate(pieces + [x[-1:]])
+    middles = timeline[SUBSTEPS + 1::2]
+    return [middles[number * FRAME_CLOCKS * SUBSTEPS:(number + 1) * FRAME_CLOCKS * SUBSTEPS]
+            .reshape(FRAME_CLOCKS, SUBSTEPS) + p.tia_offset_v for number in range(len(sources))]
+
+
 # single complex calibration on the 100 kohm resistor
 
 def calibrate(cal, sensor, y_true):
@@ -333,6 +333,3 @@ def input_noise(p, source=None, f=F_STIM):
     multiplier = p.multiplier_noise_v_rthz / abs(transimpedance(p, z_source, f))
     return math.hypot(p.tia_noise_a_rthz, multiplier)
 
-
-def resistor_noise(r, temp_c=25.0):
-    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / r)

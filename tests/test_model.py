@@ -213,3 +213,20 @@ def test_records_missing_parameters_fail(capsys):
     from gwalock import model_records
     assert model_records.main(["--corner", "tt", case("absent.json"), "no run"]) == 1
     assert "no parameter file" in capsys.readouterr().err
+
+
+def test_compose_puts_the_corner_first_and_drops_includes():
+    bench = load_bench()
+    env = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    deck = bench.compose("title line\n.include ../../spice/gwalock_tia.spice\nr1 a b 1k\n.INCLUDE x.spice\n.end\n", env)
+    lines = deck.splitlines()
+    assert lines[:3] == ["title line", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert "r1 a b 1k" in lines and ".end" in lines
+    assert not any("gwalock_tia" in line or "x.spice" in line for line in lines)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    bench = load_bench()
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
