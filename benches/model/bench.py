@@ -153,6 +153,9 @@ def measure_blocks(env):
 def conversion(env):
     """The channel bench's own deck, with the analog top and the logic inlined as signoff does."""
     folder = env["SIGNOFF_DIR"]
+    record = os.path.join(folder, "counts.txt")
+    if os.path.exists(record):
+        os.remove(record)
     vvp = os.path.join(folder, "gwalock_ctrl.vvp")
     shutil.copy(os.path.join(ROOT, "build", "rtl", "gwalock_ctrl.vvp"), vvp)
     with open(os.path.join(ROOT, "spice", "gwalock_afe.spice")) as handle:
@@ -166,7 +169,7 @@ def conversion(env):
     if stops:
         raise BenchError(f"the transistor conversion stopped: {stops[0].strip()}")
     try:
-        counts = calibration.read_counts(os.path.join(folder, "counts.txt"))
+        counts = calibration.read_counts(record)
     except calibration.RecordError as err:
         raise BenchError(f"the transistor conversion gave no counts (exit {code}): {err}") from None
     if code != 0:
