@@ -35,8 +35,8 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69
 | TIA output at ready against its settled swing | at most 1 % | 0.10 % | 0.58 % | 0.15 % | extracted core, signoff run |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
-| Model against transistors, sensor count_i (model_agreement) | at most 3 % | no figure (conversion stopped at 71.26 us); 0 % (40 and 40) from the same deck without xtrtol=3, run by hand | 0 % (45 and 45) | 0 % (34 and 34) | model and extracted core, `signoff sim signoff/gwalock.toml model` of 774b0c2 (doc/model.md) |
-| Input noise at 10 kHz, the model's sum of block .noise | | 0.597 | 0.554 | 0.700 | model, `signoff sim ... model` of 774b0c2 |
+| Model against transistors, sensor count_i (model_agreement) | at most 3 % | no figure (conversion stopped at 71.26 us); 0 % (40 and 40) from the same deck without xtrtol=3, run by hand | 0 % (45 and 45) | 0 % (34 and 34) | model and extracted core, `signoff sim signoff/gwalock.toml model` of 8da2419 (doc/model.md) |
+| Input noise at 10 kHz, the model's sum of block .noise | | 0.597 | 0.554 | 0.700 | model, `signoff sim ... model` of 8da2419 |
 | Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 138.7 | 124.0 | 156.7 | extracted core, signoff run of core.toml |
 | Counts: calibration resistor, sensor I and Q | | no figure | 87, 45, 39 | 69, 34, 33 | extracted core, signoff run |
 | Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | stopped and 0.56 % | stopped and 1.65 % | extracted core, signoff run |

@@ -38,7 +38,7 @@ The bench runs the four decks (about 2.5 minutes together), writes and reads the
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/gwalock.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit 774b0c2 (extracted core, the other blocks schematic), unless its row says otherwise. The block decks took 2.3 to 2.4 minutes a corner, and the transistor conversion 14.3 minutes at ss_cold and 13.7 minutes at ff_hot with two runs side by side, so a corner's bench takes about 16.5 minutes.
+Every figure below comes from `signoff sim signoff/gwalock.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit 8da2419 (extracted core, the other blocks schematic), unless its row says otherwise. The block decks took 2.0 to 2.4 minutes a corner, and the transistor conversion 13.0 minutes at ss_cold and 13.9 minutes at ff_hot with two runs side by side, so a corner's bench takes about 16 minutes. The same command on 774b0c2, whose model differs only in the order of its functions, gave the same parameters and counts.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -69,7 +69,7 @@ Every figure below comes from `signoff sim signoff/gwalock.toml model --corner t
 | Transistors: real-part error, phase error | no figure | 0.65 %, 0.48 deg | 1.65 %, 0.07 deg |
 | Model: input noise at 10 kHz (pA/rtHz) | 0.597 | 0.554 | 0.700 |
 
-At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 71.26 us, inside the calibration frame, as the channel bench does at tt (doc/notes.md), so the row has no figure there. A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 13.5 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
+At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 71.26 us, inside the calibration frame, as the channel bench does at tt (doc/notes.md), so the row has no figure there. A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 14.8 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
 
 ## Records
 

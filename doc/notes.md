@@ -215,7 +215,7 @@ The first channel model took both frames in the steady state. It was checked aga
 Fix: the TIA and the source network run in the time domain (scipy.signal.lsim) from the stimulus start, with the sensor switched in as on the bench. At tt the model then takes the same steps as the transistors for the first 13 clocks of the calibration frame and the first 34 of the sensor frame, with the integrator within 2 mV of theirs at each falling edge, and at ss_cold it reads 45.
 
 ## Full-scale count traced to the step charge
-The model bench's block decks at tt (signoff sim signoff/gwalock.toml model --corner tt on 774b0c2, extracted core) explain most of the calibration count of 80 against 92 in the plan. The multiplier's transresistance is 1.24 MOhm rather than 1.39, which raises the count by 12 %. A step moves 251 fC up and 253 fC down rather than 200 fC, which lowers it by 20 %. With the bench's ideal 80 nA diodes in place of the bias block (iq_gain), a step moves 139 mV on the same 3.24 pF a side, about 225 fC, so about half of the excess comes from the step sources and their switches and half from the bias block's step reference. Neither share was traced further. The counts scale as the transresistance's inverse over the step charge, which the calibration removes. Each side of the integrator carries 3.24 pF with its wiring and loads, against 3 pF drawn.
+The model bench's block decks at tt (signoff sim signoff/gwalock.toml model --corner tt on 8da2419, extracted core) explain most of the calibration count of 80 against 92 in the plan. The multiplier's transresistance is 1.24 MOhm rather than 1.39, which raises the count by 12 %. A step moves 251 fC up and 253 fC down rather than 200 fC, which lowers it by 20 %. With the bench's ideal 80 nA diodes in place of the bias block (iq_gain), a step moves 139 mV on the same 3.24 pF a side, about 225 fC, so about half of the excess comes from the step sources and their switches and half from the bias block's step reference. Neither share was traced further. The counts scale as the transresistance's inverse over the step charge, which the calibration removes. Each side of the integrator carries 3.24 pF with its wiring and loads, against 3 pF drawn.
 
 ## Multiplier noise deck lost its operating point
 The mult deck held the I integrator's nodes on 100 MOhm for its noise run, and the operating point failed ('Too many iterations without convergence') at tt. With 10 MOhm it converges. The bench takes the two resistors' own noise, R_m sqrt(2kT/R) referred to vtia (36 nV/rtHz at tt against 377 nV/rtHz), out in power.
@@ -224,4 +224,4 @@ The mult deck held the I integrator's nodes on 100 MOhm for its noise run, and t
 Replayed with the transistors' own step sequence from the same tt run, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above. Most of the difference builds up in clocks where the integrator sits 150 to 190 mV from zero. The model's calibration count reads one above the transistors' at ss_cold (88 against 87) and at ff_hot (70 against 69). Tried: a copy of the mult deck held the I integrator's nodes apart by up to 250 mV, with x at zero and at 100 mV of each sign, at tt and ff_hot. The leak stays linear (7.2 to 7.6 nS at tt, 9.9 to 10.4 nS at ff_hot), and the multiplier's gain moves by at most 0.2 %, so the extra loss is not in the multiplier's dc transfer. A copy of the integ deck at tt with the I path's two comparators clocked at 400 kHz in place of its 20 fF loads moved the same charge over an up and a down step (505 fC against 504 fC), with 3.31 pF a side against 3.24 pF and a hold time constant of 203 us against 214 us, which changes a frame by under 0.1 count, so the comparators' kick is not the cause either. The cause is not found, and the model leaves it out.
 
 ## Model bench's conversion stops at tt
-The model bench runs the channel bench's own deck for its transistor conversion, and at tt it stops as the channel bench does, with 'timestep too small ... cause unrecorded' at 71.26 us inside the calibration frame (signoff sim signoff/gwalock.toml model --corner tt on 774b0c2, extracted core). The bench then prints the model's figures but no count_error_pct, so model_agreement fails at tt and stays in signoff/pending. Nothing in the bench was changed to avoid the stop, which is the channel's own (channel-stops). A copy of the bench's deck without xtrtol=3, run by hand, ran through and read the model's counts exactly (80 and 1, 40 and 37).
+The model bench runs the channel bench's own deck for its transistor conversion, and at tt it stops as the channel bench does, with 'timestep too small ... cause unrecorded' at 71.26 us inside the calibration frame (signoff sim signoff/gwalock.toml model --corner tt on 8da2419, extracted core). The bench then prints the model's figures but no count_error_pct, so model_agreement fails at tt and stays in signoff/pending. Nothing in the bench was changed to avoid the stop, which is the channel's own (channel-stops). A copy of the bench's deck without xtrtol=3, run by hand, ran through and read the model's counts exactly (80 and 1, 40 and 37).
