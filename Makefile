@@ -12,7 +12,7 @@ BENCH_RTL := rtl/gwalock_ctrl_bench.sv
 TB := rtl/tb/ctrl_tb.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic layout channel test pytest signoff crossings stress transfer model-records clean-rtl
+.PHONY: all cosim logic layout channel flow plots test pytest signoff crossings stress transfer model-records clean-rtl
 
 all: cosim logic
 
@@ -52,6 +52,11 @@ $(VENV)/ok: requirements.txt
 # the main job: one conversion at typical, counts and errors
 channel: cosim $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml channel --corner tt --samples 0
+
+# the control logic through the stock OpenROAD flow at the slow and fast corners, in build/flow
+# about 2 minutes on NUM_CORES=2, the default
+flow:
+	flow/run
 
 pytest: cosim $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q
@@ -119,6 +124,19 @@ transfer: cosim layout $(VENV)/ok
 	$(VENV)/bin/python records/transfer.py --corners $(TRANSFER_CORNERS) --output doc/transfer.md \
 		--runs "build/transfer/runs=make transfer at $$(git describe --always --dirty)" \
 		--steps "build/transfer/iq_gain=iq_gain of make transfer at $$(git describe --always --dirty)"
+
+# datasheet plots, outside CI: the channel at tt and the tia loop at the three corners
+PLOT_RUNS := build/plots
+
+plots: cosim layout $(VENV)/ok
+	rm -rf $(PLOT_RUNS)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml tia_loop \
+		--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/tia
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml channel \
+		--corner tt --samples 0 --out $(PLOT_RUNS)/channel
+	$(VENV)/bin/python -m gwalock.plots --channel $(PLOT_RUNS)/channel/spec/channel/tt \
+		--tia-loop $(PLOT_RUNS)/tia/spec/tia_loop --output doc \
+		--run "make plots at $$(git describe --always --dirty)"
 
 # what CI runs
 test: pytest signoff
