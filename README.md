@@ -35,8 +35,8 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69
 | TIA output at ready against its settled swing | at most 1 % | 0.10 % | 0.58 % | 0.15 % | extracted core, signoff run |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | schematic, signoff run |
 | Logic testbench failures and unknown outputs | 0 | 0 and 0 | | | Icarus, signoff run |
-| Model against transistors, sensor count_i (model_agreement) | at most 3 % | no figure (conversion stopped at 71.26 us); 0 % (40 and 40) from the same deck without xtrtol=3, run by hand | 0 % (45 and 45) | 0 % (34 and 34) | model and extracted core, `signoff sim signoff/gwalock.toml model` of 8da2419 (doc/model.md) |
-| Input noise at 10 kHz, the model's sum of block .noise | | 0.597 | 0.554 | 0.700 | model, `signoff sim ... model` of 8da2419 |
+| Model against transistors, sensor count_i (model_agreement) | at most 3 % | no figure (conversion stopped at 101.26 us); 0 % (40 and 40) from the same deck without xtrtol=3, run by hand | 0 % (45 and 45) | 0 % (34 and 34) | model and extracted core, `signoff sim signoff/gwalock.toml model` of 05f91cc (doc/model.md) |
+| Input noise at 10 kHz, the model's sum of block .noise | | 0.597 | 0.554 | 0.700 | model, `signoff sim ... model` of 05f91cc |
 | Core step for one 80 nA, 2.5 us pulse (signoff/core.toml) | 100 to 170 mV | 138.7 | 124.0 | 156.7 | extracted core, signoff run of core.toml |
 | Counts: calibration resistor, sensor I and Q | | no figure | 87, 45, 39 | 69, 34, 33 | extracted core, signoff run |
 | Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV (offset_real_error, own row) | at most 5 % | | stopped and 0.56 % | stopped and 1.65 % | extracted core, signoff run |
@@ -45,7 +45,7 @@ The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69
 | Usable input range, I path (residue-corrected within 1 % of full scale) | | 1.25 times full scale | at least 0.3 (run stopped) | at least 0.15 (run stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 | Offset of the transfer line from 0.15 to 1 times full scale, I and Q | 0.15 count (budget) | 0.20 and -0.07 count | no fit (runs stopped) | no fit (runs stopped) | extracted core, make transfer runs of 3e69780 (doc/transfer.md) |
 
-Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). The stops of this netlist are not traced yet. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate on the netlist before the power-down changes (make stress, outside CI, 4 of 22 runs stopped). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change. The model bench runs the channel bench's deck for its transistor conversion, so at tt it stops at the same 71.26 us and prints no count_error_pct.
+Five of the eleven channel runs of that sign-off stop with 'timestep too small': tt at 71.26 us, tt samples 2 and 4 at 511.26 and 591.26 us, ss_cold with -1.5 mV at 213.76 us and ff_hot with -1.5 mV at 566.26 us. In the two ff_hot stops of the last landing, which were traced, Newton throws a comparator's SR latch out of the rails in one update while it flips, and a PSP103 junction term then returns a NaN from which no retry recovers (doc/notes.md). The stops of this netlist are not traced yet. The channel bench runs with xtrtol=3, a mitigation that is not a cure, and doc/channel_stress.md records its stop rate on the netlist before the power-down changes (make stress, outside CI, 4 of 22 runs stopped). The same tt deck without xtrtol=3 ran through and read 1.55 % and 0.36 deg, with counts 80, 40 and 37. Each stopped row is listed in signoff/pending with a stand-in figure from the same deck with one stated change. The model bench runs the channel bench's deck for its transistor conversion, and at tt it stops too (at 101.26 us on 05f91cc, with the wake-up precharge merged, and at 71.26 us before it), so it prints no count_error_pct there.
 
 The calibration resistor counts about 80 at tt, against 92 in the plan; doc/notes.md explains the common factor, which the calibration removes. One count of the sensor's I count is about 2.5 % of its real part. The channel bench ramps the supply up from 0 V and pauses its transient before every rising clock edge to get past stops of ngspice (doc/notes.md). A bias start-up of 0 means that the bias current had passed 90 % of its final value before the supply reached 90 %. doc/corner_crossings.md holds the runs at the crossing corners, made outside CI before the latest power-down and step-source changes.
 

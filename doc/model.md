@@ -38,7 +38,7 @@ The bench runs the four decks (about 2.5 minutes together), writes and reads the
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/gwalock.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit 8da2419 (extracted core, the other blocks schematic), unless its row says otherwise. The block decks took 2.0 to 2.4 minutes a corner, and the transistor conversion 13.0 minutes at ss_cold and 13.9 minutes at ff_hot with two runs side by side, so a corner's bench takes about 16 minutes. The same command on 774b0c2, whose model differs only in the order of its functions, gave the same parameters and counts.
+Every figure below comes from `signoff sim signoff/gwalock.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on commit 05f91cc (extracted core, the other blocks schematic), unless its row says otherwise. The block decks took 2.1 to 2.2 minutes a corner, and the transistor conversion 12.9 minutes at ss_cold and 13.1 minutes at ff_hot with two runs side by side, so a corner's bench takes about 15 minutes. The same command on 8da2419, before the wake-up precharge of the integrators was merged into the analog top, gave the same parameters and model counts, and the transistors read 87 and -3 for the calibration frame at ss_cold and 69 and 2 at ff_hot, with the same sensor counts.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -62,14 +62,14 @@ Every figure below comes from `signoff sim signoff/gwalock.toml model --corner t
 |---|---|---|---|
 | Model: calibration count_i, count_q | 80, 1 | 88, -3 | 70, 3 |
 | Model: sensor count_i, count_q | 40, 37 | 45, 39 | 34, 33 |
-| Transistors: calibration count_i, count_q | no counts (stopped at 71.26 us) | 87, -3 | 69, 2 |
+| Transistors: calibration count_i, count_q | no counts (stopped at 101.26 us) | 87, -2 | 69, 3 |
 | Transistors: sensor count_i, count_q | no counts | 45, 39 | 34, 33 |
 | count_error_pct (limit 3 %) | no figure | 0 | 0 |
 | Model: real-part error, phase error | 1.55 %, 0.36 deg | 0.46 %, 0.46 deg | 1.41 %, 0.72 deg |
-| Transistors: real-part error, phase error | no figure | 0.65 %, 0.48 deg | 1.65 %, 0.07 deg |
+| Transistors: real-part error, phase error | no figure | 1.75 %, 0.18 deg | 2.93 %, 0.76 deg |
 | Model: input noise at 10 kHz (pA/rtHz) | 0.597 | 0.554 | 0.700 |
 
-At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 71.26 us, inside the calibration frame, as the channel bench does at tt (doc/notes.md), so the row has no figure there. A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 14.8 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
+At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 101.26 us, inside the calibration frame (at 71.26 us on 8da2419, as the channel bench did at tt), so the row has no figure there (doc/notes.md). A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 14.2 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
 
 ## Records
 

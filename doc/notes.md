@@ -234,7 +234,7 @@ The mult deck held the I integrator's nodes on 100 MOhm for its noise run, and t
 Replayed with the transistors' own step sequence from the same tt run, the model's integrator ends the calibration frame 40 mV (0.26 step) above the transistors' and the sensor frame 30 mV above. Most of the difference builds up in clocks where the integrator sits 150 to 190 mV from zero. The model's calibration count reads one above the transistors' at ss_cold (88 against 87) and at ff_hot (70 against 69). Tried: a copy of the mult deck held the I integrator's nodes apart by up to 250 mV, with x at zero and at 100 mV of each sign, at tt and ff_hot. The leak stays linear (7.2 to 7.6 nS at tt, 9.9 to 10.4 nS at ff_hot), and the multiplier's gain moves by at most 0.2 %, so the extra loss is not in the multiplier's dc transfer. A copy of the integ deck at tt with the I path's two comparators clocked at 400 kHz in place of its 20 fF loads moved the same charge over an up and a down step (505 fC against 504 fC), with 3.31 pF a side against 3.24 pF and a hold time constant of 203 us against 214 us, which changes a frame by under 0.1 count, so the comparators' kick is not the cause either. The cause is not found, and the model leaves it out.
 
 ## Model bench's conversion stops at tt
-The model bench runs the channel bench's own deck for its transistor conversion, and at tt it stops as the channel bench does, with 'timestep too small ... cause unrecorded' at 71.26 us inside the calibration frame (signoff sim signoff/gwalock.toml model --corner tt on 8da2419, extracted core). The bench then prints the model's figures but no count_error_pct, so model_agreement fails at tt and stays in signoff/pending. Nothing in the bench was changed to avoid the stop, which is the channel's own (channel-stops). A copy of the bench's deck without xtrtol=3, run by hand, ran through and read the model's counts exactly (80 and 1, 40 and 37).
+The model bench runs the channel bench's own deck for its transistor conversion, and at tt it stops as the channel bench does, with 'timestep too small ... cause unrecorded' inside the calibration frame: at 71.26 us on 8da2419, as the channel bench did, and at 101.26 us on 05f91cc, after the wake-up precharge of the integrators was merged (signoff sim signoff/gwalock.toml model --corner tt, extracted core). The bench then prints the model's figures but no count_error_pct, so model_agreement fails at tt and stays in signoff/pending. Nothing in the bench was changed to avoid the stop, which is the channel's own (channel-stops). Copies of the bench's deck without xtrtol=3, run by hand, ran through on 8da2419 and read the model's counts exactly (80 and 1, 40 and 37), and so did a copy on 05f91cc.
 ## Flow: clock tree root over the fanout limit
 The first run of flow/run with CTS_BUF_DISTANCE at 100 um routed clean and met setup and hold at both corners, but the tree builder hung all 16 leaf buffers on the root buffer (clkbuf_0_clk, sg13g2_buf_8), against the Liberty fanout limit of 8, and 6_finish.rpt listed it as the one fanout violation. The sinks span about 100 by 130 um, so at 100 um the H-tree's branches got no buffer of their own. Fix: CTS_BUF_DISTANCE of 50 um, which builds the tree from 27 buffers with no fanout violation. The slack figures moved by less than 0.1 ns.
 
