@@ -125,16 +125,17 @@ transfer: cosim layout $(VENV)/ok
 		--runs "build/transfer/runs=make transfer at $$(git describe --always --dirty)" \
 		--steps "build/transfer/iq_gain=iq_gain of make transfer at $$(git describe --always --dirty)"
 
-# datasheet plots, outside CI: the channel at tt and the tia loop at the three corners
+# datasheet plots, outside CI: the channel at one corner and the tia loop at the three corners
 PLOT_RUNS := build/plots
+PLOT_CORNER ?= tt
 
 plots: cosim layout $(VENV)/ok
 	rm -rf $(PLOT_RUNS)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml tia_loop \
 		--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(PLOT_RUNS)/tia
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gwalock.toml channel \
-		--corner tt --samples 0 --out $(PLOT_RUNS)/channel
-	$(VENV)/bin/python -m gwalock.plots --channel $(PLOT_RUNS)/channel/spec/channel/tt \
+		--corner $(PLOT_CORNER) --samples 0 --out $(PLOT_RUNS)/channel
+	$(VENV)/bin/python -m gwalock.plots --channel $(PLOT_RUNS)/channel/spec/channel/$(PLOT_CORNER) --corner $(PLOT_CORNER) \
 		--tia-loop $(PLOT_RUNS)/tia/spec/tia_loop --output doc \
 		--run "make plots at $$(git describe --always --dirty)"
 

@@ -209,9 +209,11 @@ Review of the drawn core
      - Four channel runs of the sign-off stop with 'timestep too small', so seven row figures
        are missing at ff_hot and in the mismatch samples.
      - blocks seven row figures
-     - traced to a comparator's SR latch flung out of the rails by one Newton update while it
-       flips, after which a PSP103 junction term returns a NaN (doc/notes.md); a latch with no
-       series node only moved the stop, and xtrtol=3 is kept as a measured mitigation
+     - traced to one Newton update that throws a comparator's strongarm out of the rails as its
+       cross-coupled pair starts to regenerate, after which a PSP103 junction term returns a NaN
+       (doc/notes.md); a latch with no series node, a clocked output latch and a strongarm
+       without drain precharge only moved the stops, and xtrtol=3 is kept as a measured
+       mitigation
      - make stress (doc/channel_stress.md, each run's outcome); the rows whose runs still stop
        are listed in signoff/pending with the stop and a stand-in figure
    * - RC-2
@@ -224,11 +226,12 @@ Review of the drawn core
    * - RC-3
      - Beyond full scale the count falls short of the line with no flag.
      - a wrong result given as valid
-     - none yet; the usable range is recorded, and an overrange flag is a later mode
+     - no flag; the usable range is recorded in the datasheet, and an overrange flag is a later
+       mode
      - make transfer (doc/transfer.md)
    * - RC-4
      - No document gives the channel's supply current at the fast corner, which sets an array's
        supply.
      - undocumented figure
-     - the README gives the supply current at tt, ss_cold and ff_hot
+     - the datasheet gives the supply current at tt, ss_cold and ff_hot
      - channel bench prints idd_ua at every corner of the sign-off

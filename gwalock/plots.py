@@ -100,7 +100,8 @@ def plot_loop_gain(runs, output, label):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--channel", type=Path, required=True, help="run folder of the channel bench at tt")
+    parser.add_argument("--channel", type=Path, required=True, help="run folder of the channel bench")
+    parser.add_argument("--corner", default="tt", help="corner of that channel run")
     parser.add_argument("--tia-loop", type=Path, required=True, help="folder holding the tia_loop runs by corner")
     parser.add_argument("--output", type=Path, required=True, help="folder for the PNG files")
     parser.add_argument("--run", required=True, help="name of the run, printed on every plot")
@@ -108,7 +109,7 @@ def main(argv=None):
 
     try:
         plot_integrators(args.channel, args.output / "integrators.png",
-                         f"integrators over the sensor frame at tt, extracted core ({args.run})")
+                         f"integrators over the sensor frame at {args.corner}, extracted core ({args.run})")
         plot_loop_gain([(corner, args.tia_loop / corner) for corner in CORNERS],
                        args.output / "tia_loop_gain.png",
                        f"TIA loop gain with the sensor, schematic ({args.run})")

@@ -1,0 +1,120 @@
+# gwalock lock-in ADC channel
+
+gwalock is a hard macro in IHP SG13G2 that reads the admittance of one electrode of an electrochemical sensor array at 10 kHz. A transimpedance amplifier holds the electrode at 0.6 V and turns its current into a voltage across a 1 MOhm rhigh resistor. Two degenerated subthreshold Gilbert multipliers multiply that voltage by square in-phase and quadrature references, and each product is integrated onto a pair of 3 pF cap_cmim capacitors. Two StrongARM comparators watch each integrator against an upper and a lower threshold. Every crossing removes one step of charge (200 fC in the plan, about 250 fC in the model bench's block simulation at tt, doc/model.md) and moves that path's counter up or down, so over a frame of 160 clocks the counts are the real and imaginary parts of the admittance, after one complex calibration on a 100 kOhm resistor. The channel runs from one 1.2 V supply at about 16 uA at typical.
+
+```
+                 vref                    lo_i  chop                     clk
+                  |                        |    |                        |
+ elec --+--[ OTA ]-+-- vtia --+--[ MULT I ]--[ CHOP ]--[ INTEG I ]--[ CMP hi, lo ]--+
+        |          |          |                             ^ step I                 |
+        +-[ Rf||Cf ]+         +--[ MULT Q ]--[ CHOP ]--[ INTEG Q ]--[ CMP hi, lo ]--+--[ CTRL ]-- count_i, count_q,
+                                   |                        ^ step Q                        ready, valid
+                                 lo_q
+ istep, pd --[ BIAS: beta multiplier, start-up, power-down, references ]-- every block
+```
+
+Each path is chopped twice. The quad is driven by lo = ref XOR chop, and an output chopper driven by chop sits between the multiplier's loads and the integrator, so the signal is multiplied by the reference alone while the loads' offset, the common-mode loop's offset and the leakage at the multiplier outputs are multiplied by chop, which toggles at every stimulus period and cancels them over a frame. The leak of the integrators cancels in the difference of up and down counts.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | analog blocks and switch drivers |
+| elec | analog in | 0.6 V | electrode, the TIA's summing node |
+| vref | analog in | 0.6 V | electrode potential, gate loads only |
+| vclamp | analog in | 0.6 V, low impedance | clamp of elec and the TIA output in power-down, and precharge of the integrators during a wake-up |
+| istep | analog in | 80 nA into the pin | charge-step reference current, opened in power-down |
+| clk | digital in | 400 kHz | conversion clock |
+| ref_i, ref_q | digital in | 10 kHz, 50 % | square references, ref_q 10 clocks behind ref_i, changing on falling clk edges |
+| pd | digital in | 1 = down | power-down of every analog block |
+| rst_n | digital in | 0 = reset | logic reset, asynchronous |
+| ready | digital out | | the channel is awake and converting |
+| valid | digital out | one clock | new counts on count_i and count_q |
+| count_i, count_q | digital out | 9 bits, two's complement | counts of the last frame, held until the next valid |
+
+pd and the release of rst_n are not synchronised inside the macro, so both must be driven from clk.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 70 C |
+| Stimulus | 10 mV amplitude at 10 kHz around 0.6 V on the sensor's far terminal, in phase with ref_i |
+| Full scale | 100 nA amplitude at elec |
+| Clock | 400 kHz, 50 % |
+| Charge-step reference | 80 nA into istep |
+
+## Counts to admittance
+
+The counts of a frame give the admittance up to one complex factor, Y = k (count_i + j count_q). A current in phase with the stimulus gives a positive count_i and a current that leads it (a capacitor) a positive count_q. The factor k is found once at each operating point on a 100 kOhm resistor in place of the sensor:
+
+    k = (1 / 100 kOhm) / (count_i,cal + j count_q,cal)
+
+and is applied to both paths, with no other trim. gwalock/calibration.py holds this arithmetic. One count of count_i is about 2.5 % of the real part of the specified Randles sensor (Rs 10 kOhm in series with Rct 200 kOhm parallel to Cdl 80 pF), whose frame reads about 40 and 37 counts at tt.
+
+## Timing
+
+The logic registers its inputs on the rising edge of clk. The comparators are reset while clk is high, decide on its falling edge, and hold their decision for the next rising edge, where the logic asserts the step switch of that path for exactly one clock.
+
+A frame starts at the first rising edge at which ref_i is seen high after being low, once ready is set. At the frame start the counters are cleared, the integrators are shorted by a reset pulse of about 70 ns (53 to 91 ns over the corners) and chop is set. After 160 clocks (400 us) the counts are latched, valid is pulsed for one clock, and the next frame starts on the same edge. The decision taken at the last falling edge of a frame is counted in that frame and its step is suppressed, and a step still pending when a path's own reference changes sign inside a frame is dropped, neither moved nor counted. At the frame's end the first rule takes priority.
+
+| Event after pd falls | Clock edges that saw pd low | Time |
+|---|---|---|
+| bias released | 1 | 5 us |
+| clamp released, integrators' precharge ends | 3 | 10 us |
+| ready | 6 | 17.5 us at most |
+
+While pd is high, the bias is off, the istep diode is opened, the comparator clock is stopped, the integrators are held at vss and elec and the TIA output are clamped to vclamp, which keeps the sensor's double layer at its working voltage. Between the bias release and the clamp release the integrators are precharged to vclamp.
+
+## Performance
+
+The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from `signoff run signoff/gwalock.toml` on commit 37b9d74 (SIGNOFF OPEN), whose circuits are those of this release, and the core's step from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS). The margin is the worst corner's distance from the limit. A run that stopped with 'timestep too small' gives no figure; its stand-in, from the same deck without `.option xtrtol=3`, is given where one was run and is not a sign-off figure (doc/notes.md).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| Real-part admittance error | at most 5 % | stopped at 101.26 us (stand-in 1.55 %) | 1.75 % | 2.93 % | 2.07 % | extracted core |
+| Admittance phase error | at most 3 deg | stopped (stand-in 0.36 deg) | 0.18 deg | 0.76 deg | 2.24 deg | extracted core |
+| Real-part error at typical (stretch) | at most 2 % | stopped (stand-in 1.55 %) | | | | extracted core |
+| Real-part and phase error, 4 mismatch samples at tt | at most 5 % and 3 deg | sample 1: 0.41 %, 1.16 deg; samples 2 to 4 stopped | | | | extracted core |
+| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV | at most 5 % | | both stopped | 1.65 % and 1.65 % | | extracted core |
+| Phase error with 1.5 mV forced at elec | at most 3 deg | | both stopped | 0.07 deg and 0.07 deg | | extracted core |
+| Input-referred noise at 10 kHz, .noise estimate | at most 1 pA/rtHz | 0.60 | 0.55 | 0.70 | 0.30 | extracted core, choppers static |
+| TIA phase margin with the sensor | at least 55 deg | 99.0 | 104.5 | 85.9 | 30.9 deg | schematic |
+| TIA phase margin with the calibration resistor | | 76.0 | 82.3 | 64.5 | | schematic |
+| OTA DC gain and GBW, Rf and sensor connected | | 101.9 dB, 9.94 MHz | 101.8 dB, 9.17 MHz | 95.7 dB, 9.39 MHz | | schematic |
+| Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.6 | 83.7 | 28.7 deg | extracted core |
+| Integrator hold time constant | at least 130 us | 214.1 | 279.8 | 168.7 | 38.7 us | extracted core |
+| Supply current while converting, istep included | at most 25 uA at tt | stopped (stand-in 15.70 uA) | 11.68 uA | 21.91 uA | | extracted core |
+| Power-down current | at most 20 nA at ff_hot | 2.43 nA | 1.20 nA | 18.49 nA | 1.51 nA | extracted core; tt and ss_cold from `signoff sim ... powerdown` of d4bea7f, before the wake-up precharge |
+| Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | 2.54 us | extracted core |
+| TIA output at ready against its settled swing | at most 1 % | 0.18 % | 0.28 % | 0.16 % | 0.72 % | extracted core |
+| Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | 19.7 us | schematic |
+| Model against transistors on the sensor's count_i | at most 3 % | stopped at 101.26 us | 0 % | 0 % | 3 % | model and extracted core, `signoff sim signoff/gwalock.toml model` of 05f91cc (doc/model.md) |
+| I/Q gain mismatch, 10 samples at tt (stretch) | at most 1 % | 0.20 to 3.99 % | | | | extracted core |
+| Core step, one 80 nA pulse of 2.5 us | 100 to 170 mV | 138.7 | 124.0 | 156.7 | 13.3 mV | extracted core, core.toml |
+| Counts: calibration resistor (I, Q), sensor (I, Q) | | stand-in 80, 1, 40, 37 | 87, -2, 45, 39 | 69, 3, 34, 33 | | extracted core |
+| Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | | Icarus |
+| Logic after the stock OpenROAD flow: setup slack, hold slack, route violations | at least 0, at least 0, 0 | 623.46 ns, 0.172 ns, 0 | | | | slow and fast Liberty corners, 5 % derate |
+
+One count of the sensor's count_i is about 2.5 % of its real part, and one count of the calibration frame's count_q turns the calibration factor by about 0.7 deg, so the real-part error moves in steps of about 1.3 % between runs whose trajectories differ slightly (ff_hot reads 2.93 % with a calibration count_q of 3 and 1.65 % with 2). The run at tt and five other channel runs of the sign-off stop with 'timestep too small' in ngspice. In the traced cases one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the transistor model then stops every retry (doc/notes.md, doc/channel_stress.md). Five changes to the circuits and the options have moved these stops without removing them, and signoff/pending lists them with each row that they leave without a figure.
+
+The supply current rises at ff_hot because the bias currents track rhigh. The power-down current is dominated by the off current of the bias block's long devices and by the gate leakage of thin-oxide switches with the supply across them (doc/notes.md has the breakdown).
+
+## Range and linearity
+
+At tt the count follows the line through zero and the calibration count within 0.2 count from 0.15 to 1 times full scale, and the largest input whose residue-corrected count stays within 1 % of that line is 1.25 times full scale (`make transfer` of 3e69780, doc/transfer.md). Beyond it the loop runs out of steps and the count falls short with no flag, so inputs above full scale must be kept out by the sensor's design. At ss_cold and ff_hot the record stopped early and gives only a lower bound (0.3 and 0.15 times full scale). The channel model (doc/model_records.md) gives the count at twice full scale 5.6 % short at tt, 14.2 % at ss_cold and 2.9 % at ff_hot.
+
+## Plots
+
+The plots are written by gwalock/plots.py (`make plots`) from the runs named in their titles, and the layout plot by layout/plot_core.py.
+
+![Integrator differentials over the sensor frame at ff_hot](integrators.png)
+
+![TIA loop gain with the sensor at the three corners](tia_loop_gain.png)
+
+## Layout
+
+The matched core of both paths (gwalock_core) is drawn by layout/gwalock_core.py with the kit's PCells, 198.4 by 69.95 um (13,878 um2), against 15,000 um2 in the plan. The two paths sit side by side and mirrored, the input pairs and quads are common-centroid, the four 3 pF capacitors are interleaved between the paths, and dummies close the arrays. It is clean in DRC and matches its schematic in LVS (`signoff run signoff/core.toml`). The other blocks are not drawn yet.
+
+![Layout of the matched core](gwalock_core.png)
