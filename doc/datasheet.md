@@ -76,9 +76,9 @@ The multiplier-and-integrator core is drawn and simulated from its extracted net
 | Real-part admittance error | at most 5 % | stopped at 101.26 us (stand-in 1.55 %) | 1.75 % | 2.93 % | 2.07 % | extracted core |
 | Admittance phase error | at most 3 deg | stopped (stand-in 0.36 deg) | 0.18 deg | 0.76 deg | 2.24 deg | extracted core |
 | Real-part error at typical (stretch) | at most 2 % | stopped (stand-in 1.55 %) | | | | extracted core |
-| Real-part and phase error, 4 mismatch samples at tt | at most 5 % and 3 deg | sample 1: 0.41 %, 1.16 deg; samples 2 to 4 stopped | | | | extracted core |
-| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV | at most 5 % | | both stopped | 1.65 % and 1.65 % | | extracted core |
-| Phase error with 1.5 mV forced at elec | at most 3 deg | | both stopped | 0.07 deg and 0.07 deg | | extracted core |
+| Real-part and phase error, 4 mismatch samples at tt | at most 5 % and 3 deg | sample 1: 0.41 %, 1.16 deg; samples 2 to 4 stopped (stand-ins 0.86, 2.91 and 1.59 %, 1.08, 0.45 and 0.40 deg) | | | | extracted core |
+| Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV | at most 5 % | | both stopped (stand-ins 0.65 and 1.75 %) | 1.65 % and 1.65 % | | extracted core |
+| Phase error with 1.5 mV forced at elec | at most 3 deg | | both stopped (stand-ins 0.48 and 0.18 deg) | 0.07 deg and 0.07 deg | | extracted core |
 | Input-referred noise at 10 kHz, .noise estimate | at most 1 pA/rtHz | 0.60 | 0.55 | 0.70 | 0.30 | extracted core, choppers static |
 | TIA phase margin with the sensor | at least 55 deg | 99.0 | 104.5 | 85.9 | 30.9 deg | schematic |
 | TIA phase margin with the calibration resistor | | 76.0 | 82.3 | 64.5 | | schematic |
