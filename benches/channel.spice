@@ -62,9 +62,9 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 + upil dnil upql dnql rstl ready valid ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
 + cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 vdd vss gwalock_ctrl_cosim
 
-* xtrtol=3 is a measured mitigation of the comparators' latch runaway, not a cure: on an earlier
-* netlist it left stops, so its stop rate is recorded by make stress (doc/channel_stress.md)
-.option reltol=1e-3 klu xtrtol=3
+* xtrtol stays at its default: with xtrtol=3 six of the sign-off's eleven runs stopped on 37b9d74,
+* and copies of all eleven ran through without it (doc/notes.md)
+.option reltol=1e-3 klu
 .control
 save i(vdd) v(vdd) v(valid) v(ready) v(xafe.intp_i) v(xafe.intn_i) v(xafe.intp_q) v(xafe.intn_q)
 + v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(ci7) v(ci8)
