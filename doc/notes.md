@@ -282,3 +282,17 @@ The stress record of c12ae26 (make stress, NOR latch, xtrtol=3) has 11 of its 23
 So the stops of this netlist do not come from an SR latch held at its switching point by a slowly falling input. The step does meet the singular point of a regenerating mode, but that mode is the strongarm's own pair, in decisions 21.5 to 72 mV clear of the trip point, and a latch that only changes what follows the strongarm leaves it in place. A cure has to act on the strongarm. Its step must stay short against the pair's time constant when regeneration starts, or its outputs must move from the start of the evaluation, so that truncation-error control shortens the step before the pair turns on. Neither was tried.
 
 Tried (fifth attempt): the strongarm's drain precharge devices xr3 and xr4 were removed, so that di1 and di2 reset to a threshold below vdd through xn1 and xn2 and the outputs start to fall as soon as the tails conduct, which should let truncation-error control shorten the step before the pair regenerates. On c02523d with only this change (`signoff sim signoff/gwalock.toml channel --corner tt` and `--corner ss_cold --at vos=-1.5e-3`, extracted core, xtrtol=3), tt ran through with the stand-in's figures (counts 80, 40 and 37, 1.553 %, 0.358 deg, 15.69 uA), and so did tt with -1.5 mV, but tt with +1.5 mV stopped at 171.26 us and ss_cold with -1.5 mV at 418.77 us instead of 213.76 us. The change moved the stops, so it was not kept.
+
+## xtrtol=3 dropped from the channel bench
+On the merged tree with the wake-up precharge, `signoff run signoff/gwalock.toml` on 37b9d74 (extracted core, channel bench with xtrtol=3) stopped six of its eleven channel runs with 'timestep too small': tt at 101.26 us, tt samples 2, 3 and 4 at 578.76, 516.26 and 718.76 us, and ss_cold with -1.5 mV and +1.5 mV at 371.26 and 276.26 us. Copies of all eleven decks of that run with only `xtrtol=3` removed, started by hand with signoff's .spiceinit, all ran through, and so did the model bench's copy of the tt deck on 05f91cc:
+
+| Run | Real-part error | Phase error | Counts (calibration I and Q, sensor I and Q) | Supply |
+|---|---|---|---|---|
+| tt (model bench's copy, 05f91cc) | 1.553 % | 0.358 deg | 80, 1, 40, 37 | 15.70 uA |
+| ss_cold | 0.647 % | 0.478 deg | 87, -3, 45, 39 | 11.68 uA |
+| ff_hot | 1.256 % | 0.929 deg | 69, 2, 33, 33 | 21.91 uA |
+| tt samples 1 to 4 | 0.408, 0.863, 2.914, 1.585 % | 1.157, 1.082, 0.446, 0.404 deg | | 15.29 to 16.63 uA |
+| ss_cold, -1.5 and +1.5 mV | 0.647 and 1.748 % | 0.478 and 0.180 deg | | |
+| ff_hot, -1.5 and +1.5 mV | 2.934 and 1.652 % | 0.756 and 0.074 deg | | |
+
+The bench now keeps xtrtol at its default. This is a measured choice, not a cure: on earlier netlists runs with the default setting stopped as well (see the sections above), and make stress has not been rerun with it. A run without xtrtol=3 takes longer, about 13 minutes with five runs side by side on this machine.
