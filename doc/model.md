@@ -69,6 +69,8 @@ Every figure below comes from `signoff sim signoff/gwalock.toml model --corner t
 | Transistors: real-part error, phase error | no figure | 1.75 %, 0.18 deg | 2.93 %, 0.76 deg |
 | Model: input noise at 10 kHz (pA/rtHz) | 0.597 | 0.554 | 0.700 |
 
+With xtrtol at its default in the channel bench, as it now runs, `signoff sim signoff/gwalock.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on 8d6bf0e gave the same parameters and model counts, and transistor conversions of 80, 1, 40 and 37 at tt, 87, -3, 45 and 39 at ss_cold and 69, 2, 33 and 33 at ff_hot. count_error_pct is then 0 at tt and ss_cold and 3.03 % at ff_hot, one count of 33, which misses the 3 % limit.
+
 At tt the transistor conversion stops with 'timestep too small ... cause unrecorded' at 101.26 us, inside the calibration frame (at 71.26 us on 8da2419, as the channel bench did at tt), so the row has no figure there (doc/notes.md). A copy of that run's channel deck without `.option xtrtol=3`, run by hand, ran through in 14.2 minutes and read 80 and 1 for the calibration frame and 40 and 37 for the sensor, the model's counts exactly (0 %). This is a stand-in, not the bench's figure. The noise bench's .noise estimate reads 0.60, 0.55 and 0.70 pA/rtHz at the three corners (README).
 
 ## Records
