@@ -69,7 +69,7 @@ While pd is high, the bias is off, the istep diode is opened, the comparator clo
 
 ## Performance
 
-The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from `signoff run signoff/gwalock.toml` on commit 37b9d74, whose circuits are those of this release, and the core's step from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS). In that run the channel bench still carried `.option xtrtol=3`, and six of its eleven runs stopped with 'timestep too small'. The channel figures below come from copies of all eleven of its decks with that option removed, as the bench now runs, and every copy ran through (doc/notes.md). The margin is the worst corner's distance from the limit.
+The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from `signoff run signoff/gwalock.toml` on commit 37b9d74, whose circuits are those of this release, and the core's step from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS). In that run the channel bench still carried `.option xtrtol=3`, and six of its eleven runs stopped with 'timestep too small'. The channel figures below come from copies of all eleven of its decks with that option removed, as the bench now runs, and every copy ran through (doc/notes.md). The clean-clone run of .ci/run on d2095d1, whose channel bench runs without the option, gave the same channel and model figures (SIGNOFF OPEN with only model_agreement open, both planted faults caught, 2550 s). The margin is the worst corner's distance from the limit.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The multiplier-and-integrator core is drawn and simulated from its extracted net
 | Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | | Icarus |
 | Logic after the stock OpenROAD flow: setup slack, hold slack, route violations | at least 0, at least 0, 0 | 623.46 ns, 0.172 ns, 0 | | | | slow and fast Liberty corners, 5 % derate |
 
-One count of the sensor's count_i is about 2.5 % of its real part, and one count of the calibration frame's count_q turns the calibration factor by about 0.7 deg, so the errors move in steps of that size between runs whose trajectories differ slightly (at ff_hot the same circuit reads 2.93 % with a calibration count_q of 3 and 1.65 % with 2). ngspice's transient can stop with 'timestep too small' on this channel. In the traced cases one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the transistor model then stops every retry (doc/notes.md). With the bench's present options all eleven sign-off runs go through, but on earlier netlists runs with these options stopped too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
+One count of the sensor's count_i is about 2.5 % of its real part, and one count of the calibration frame's count_q turns the calibration factor by about 0.7 deg, so the errors move in steps of that size between runs whose trajectories differ slightly (at ff_hot the runs with 1.5 mV forced at elec read 2.93 % with a calibration count_q of 3 and 1.65 % with 2). ngspice's transient can stop with 'timestep too small' on this channel. In the traced cases one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the transistor model then stops every retry (doc/notes.md). With the bench's present options all eleven sign-off runs go through, but on earlier netlists runs with these options stopped too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
 
 The supply current rises at ff_hot because the bias currents track rhigh. The power-down current is dominated by the off current of the bias block's long devices and by the gate leakage of thin-oxide switches with the supply across them (doc/notes.md has the breakdown).
 
