@@ -296,3 +296,6 @@ On the merged tree with the wake-up precharge, `signoff run signoff/gwalock.toml
 | ff_hot, -1.5 and +1.5 mV | 2.934 and 1.652 % | 0.756 and 0.074 deg | | |
 
 The bench now keeps xtrtol at its default. This is a measured choice, not a cure: on earlier netlists runs with the default setting stopped as well (see the sections above), and make stress has not been rerun with it. A run without xtrtol=3 takes longer, about 13 minutes with five runs side by side on this machine.
+
+## Wake-up run stopped at slow_cold_high
+In make crossings at c02523d the wakeup bench at slow_cold_high (ss, 1.32 V, 0 C) stopped with 'timestep too small ... cause unrecorded' at 67.5 us, on a rising clock edge after the ready edge, so wakeup_time and wakeup_settled have no figure there (doc/corner_crossings.md). The wakeup bench has no pause before its clock edges, unlike the channel bench. The stop was not traced, and it is listed under corner-crossings in signoff/pending.
