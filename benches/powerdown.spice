@@ -46,7 +46,7 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 .option method=gear reltol=1e-4
 .control
 save i(vmdd) i(vcl) i(vr) i(vst) v(pdin)
-tran 20n 61u 0 50n
+tran 20n 331u 0 50n
 let ivdd = i(vmdd) * 1e9
 let ivclamp = -i(vcl) * 1e9
 let ivref = -i(vr) * 1e9
@@ -54,18 +54,23 @@ let iistep = -i(vst) * 1e9
 let itotal = ivdd + ivclamp + ivref + iistep
 meas tran idd_awake_na avg ivdd from=20u to=30u
 
-* window from 20 to 30 us after pd rose, nothing printed if pd is not seen
+* window from 270 to 300 us after pd rose, nothing printed if pd is not seen
+* the drawn core's floating nodes and the ota's tail settle by their own leakage over about 250 us
+* at ff_hot, and 20 to 30 us after pd they still add about 6 nA, which idd_early_na shows
 let tpd = 0
 meas tran tpd when v(pdin)=0.6 rise=1
 if tpd > 25e-6
-  let from = tpd + 20e-6
-  let to = tpd + 30e-6
+  let from = tpd + 270e-6
+  let to = tpd + 300e-6
   meas tran idd_vdd_na avg ivdd from=$&from to=$&to
   meas tran idd_vclamp_na avg ivclamp from=$&from to=$&to
   meas tran idd_vref_na avg ivref from=$&from to=$&to
   meas tran idd_istep_na avg iistep from=$&from to=$&to
   meas tran idd_na avg itotal from=$&from to=$&to
   meas tran idd_max_na max itotal from=$&from to=$&to
+  let early_from = tpd + 20e-6
+  let early_to = tpd + 30e-6
+  meas tran idd_early_na avg itotal from=$&early_from to=$&early_to
 else
   echo "pd rise not found, no power-down figures"
 end
