@@ -43,9 +43,13 @@ xdqn2 nin_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * wake-up precharge to vclamp between the pd release and the clamp release
 * from vss the loads alone leave the integrators about 90 mV low at ready at ss_cold
 * rst shorts each pair in that phase, so one transmission gate a path serves both sides
-xwin intp_i hold vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
+* the nmos half is a stack of two, because in power-down it stands off vclamp over a node at vss,
+* where a single 1u device leaks 0.63 nA at ff_hot and the stack 0.1 nA
+xwin1 intp_i hold nwi vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xwin2 nwi hold vclamp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xwip intp_i hold_b vclamp vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xwqn intp_q hold vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xwqn1 intp_q hold nwq vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xwqn2 nwq hold vclamp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xwqp intp_q hold_b vclamp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * threshold comparators, the lower ones with swapped inputs
@@ -63,5 +67,7 @@ cw5 nip_i vss 1f
 cw6 nin_i vss 1f
 cw7 nip_q vss 1f
 cw8 nin_q vss 1f
+cw9 nwi vss 1f
+cw10 nwq vss 1f
 
 .ends gwalock_afe
