@@ -235,3 +235,9 @@ Review of the drawn core
      - undocumented figure
      - the datasheet gives the supply current at tt, ss_cold and ff_hot
      - channel bench prints idd_ua at every corner of the sign-off
+   * - RC-5
+     - The OTA's output sink leaks 12.7 nA from vclamp in power-down at ff_hot, which a bench
+       reading vdd alone missed.
+     - blocks powerdown_current
+     - a foot under the sink gated by clamp_b, stacked precharge NMOS
+     - powerdown bench sums vdd, vclamp, vref and istep

@@ -17,7 +17,7 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 doc/datasheet.md gives every figure of the specification at tt, ss_cold and ff_hot with its margin, the run that made it and whether it comes from the model, the schematic or the extracted core. The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69.95 um, 13,878 um2) and is simulated from its extracted netlist in every bench that instantiates it. The other blocks are schematics with estimated wire loads.
 
-In `signoff run signoff/gwalock.toml` on commit 37b9d74 (SIGNOFF OPEN), every binding row that has a figure meets its limit, while the stretch row on I/Q gain mismatch reads 0.20 to 3.99 % over ten samples against 1 %. Six of its eleven channel runs stopped with 'timestep too small' in ngspice under the bench's `.option xtrtol=3`. Copies of all eleven decks without that option ran through, and the bench now runs without it. The clean-clone run of .ci/run on d2095d1 repeated their figures (core.toml SIGNOFF PASS, gwalock.toml SIGNOFF OPEN with only model_agreement open, 2550 s). They read a real-part error of 1.55 % at tt, 0.65 % at ss_cold and 1.26 % at ff_hot against 5 %, at most 2.93 % over the mismatch samples and forced offsets, and a phase error of at most 1.16 deg against 3. Noise is at most 0.70 pA/rtHz, the TIA's phase margin at least 85.9 deg, the supply 15.70 uA at tt, the power-down current 18.49 nA at ff_hot against 20, and the wake-up 17.46 us. The model agrees with the transistors' sensor count to 0 % at tt and ss_cold, and misses at ff_hot by one count (34 against 33, 3.03 % against 3 %). `signoff run signoff/core.toml` passes DRC, LVS and the core's step.
+In `signoff run signoff/gwalock.toml` on commit 37b9d74 (SIGNOFF OPEN), every binding row that has a figure meets its limit, while the stretch row on I/Q gain mismatch reads 0.20 to 3.99 % over ten samples against 1 %. Six of its eleven channel runs stopped with 'timestep too small' in ngspice under the bench's `.option xtrtol=3`. Copies of all eleven decks without that option ran through, and the bench now runs without it. The clean-clone run of .ci/run on d2095d1 repeated their figures (core.toml SIGNOFF PASS, gwalock.toml SIGNOFF OPEN with only model_agreement open, 2550 s). They read a real-part error of 1.55 % at tt, 0.65 % at ss_cold and 1.26 % at ff_hot against 5 %, at most 2.93 % over the mismatch samples and forced offsets, and a phase error of at most 1.16 deg against 3. Noise is at most 0.70 pA/rtHz, the TIA's phase margin at least 85.9 deg, the supply 15.70 uA at tt and the wake-up 17.46 us. The power-down current, the sum drawn from vdd, vclamp, vref and istep, reads 15.32 nA at ff_hot against 20 (`signoff sim signoff/gwalock.toml powerdown` on ae3f950, extracted core). The model agrees with the transistors' sensor count to 0 % at tt and ss_cold, and misses at ff_hot by one count (34 against 33, 3.03 % against 3 %). `signoff run signoff/core.toml` passes DRC, LVS and the core's step.
 
 In the traced stops one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the PSP103 model then defeats every retry (doc/notes.md). Five changes to the circuit and options moved the stops without removing them, and on earlier netlists the present options stopped runs too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
 

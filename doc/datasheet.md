@@ -22,7 +22,7 @@ Each path is chopped twice. The quad is driven by lo = ref XOR chop, and an outp
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | analog blocks and switch drivers |
 | elec | analog in | 0.6 V | electrode, the TIA's summing node |
 | vref | analog in | 0.6 V | electrode potential, gate loads only |
-| vclamp | analog in | 0.6 V, low impedance | clamp of elec and the TIA output in power-down, and precharge of the integrators during a wake-up |
+| vclamp | analog in | 0.6 V, low impedance | clamp of elec and the TIA output in power-down, where the pin carries the sleeping sensor's current and a DC leakage into the macro (part of the power-down current), and precharge of the integrators during a wake-up |
 | istep | analog in | 80 nA into the pin | charge-step reference current, opened in power-down |
 | clk | digital in | 400 kHz | conversion clock |
 | ref_i, ref_q | digital in | 10 kHz, 50 % | square references, ref_q 10 clocks behind ref_i, changing on falling clk edges |
@@ -86,7 +86,7 @@ The multiplier-and-integrator core is drawn and simulated from its extracted net
 | Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.6 | 83.7 | 28.7 deg | extracted core |
 | Integrator hold time constant | at least 130 us | 214.1 | 279.8 | 168.7 | 38.7 us | extracted core |
 | Supply current while converting, istep included | at most 25 uA at tt | 15.70 uA | 11.68 uA | 21.91 uA | 9.30 uA | extracted core |
-| Power-down current | at most 20 nA at ff_hot | 2.43 nA | 1.20 nA | 18.49 nA | 1.51 nA | extracted core; tt and ss_cold from `signoff sim ... powerdown` of d4bea7f, before the wake-up precharge |
+| Power-down current, sum over vdd, vclamp, vref and istep | at most 20 nA at ff_hot | 1.46 nA | 0.31 nA | 15.32 nA | 4.68 nA | extracted core, `signoff sim signoff/gwalock.toml powerdown --samples 0` of ae3f950 |
 | Power-down release to ready | at most 20 us | 17.46 | 17.46 | 17.46 | 2.54 us | extracted core |
 | TIA output at ready against its settled swing | at most 1 % | 0.18 % | 0.28 % | 0.16 % | 0.72 % | extracted core |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | 19.7 us | schematic |
@@ -99,7 +99,7 @@ The multiplier-and-integrator core is drawn and simulated from its extracted net
 
 One count of the sensor's count_i is about 2.5 % of its real part, and one count of the calibration frame's count_q turns the calibration factor by about 0.7 deg, so the errors move in steps of that size between runs whose trajectories differ slightly (at ff_hot the runs with 1.5 mV forced at elec read 2.93 % with a calibration count_q of 3 and 1.65 % with 2). ngspice's transient can stop with 'timestep too small' on this channel. In the traced cases one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the transistor model then stops every retry (doc/notes.md). With the bench's present options all eleven sign-off runs go through, but on earlier netlists runs with these options stopped too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
 
-The supply current rises at ff_hot because the bias currents track rhigh. The power-down current is dominated by the off current of the bias block's long devices and by the gate leakage of thin-oxide switches with the supply across them (doc/notes.md has the breakdown).
+The supply current rises at ff_hot because the bias currents track rhigh. The power-down current is averaged from 270 to 300 us after pd rises, with the clock running and the sensor at elec. At ff_hot nearly all of it comes from vdd, as off current and gate leakage spread over the comparators, the switch drivers, the OTA's power-down switches and the bias block. Until about 250 us after pd rises the drawn core's floating nodes are still settling, and the sum over 20 to 30 us after pd is 21.25 nA at ff_hot in the same run (doc/notes.md has the breakdown).
 
 ## Range and linearity
 

@@ -154,6 +154,27 @@ Fix: between the pd release and the clamp release (the drivers' new output hold,
 
 At ff_hot the loads raise the nodes to 0.61 V within the clamp phase in either case, and the common mode then overshoots by itself, so the remaining error at ready is the CMFB loop's own recovery. It rises past vcm and settles over about 100 us at ss_cold. The worst case at ready falls from 93 mV to 57 mV. `signoff sim signoff/gwalock.toml powerdown --corner ff_hot` on 97a0500 reads 18.49 nA (18.27 nA before), and at the three corners wakeup meets its rows and drv_pulse gives its reset pulse and residue (53 to 91 ns, 0.22 to 0.62 mV).
 
+## Power-down: the TIA's output sink leaked from vclamp
+The powerdown bench read the vdd current alone, with the istep reference drawn from vdd and the calibration resistor driven, so it never saw the DC current that vclamp supplies in power-down, and its clamp reading was dominated by the resistor's signal current. The row now sums the currents drawn from vdd, vclamp, vref and istep. The bench measures each pin on its own source, with the Randles sensor at elec and the stimulus at its DC level. On the unchanged circuit the sum read 28.41 nA at ff_hot against 20 (`signoff sim signoff/gwalock.toml powerdown --corner ff_hot --samples 0` on ee2e744, schematic blocks and extracted core).
+
+Cause: in power-down xcfn and xcfp hold vfb and vtia at vclamp, so the OTA's output sink xno (8u/8u, gate at vbn, which the OTA's clamp holds at vss) has 0.6 V across it and leaks 12.7 nA at ff_hot, all of it from vclamp. The header xph stacks a second off device on the output PMOS, and the sink had no counterpart. The precharge NMOS xwin and xwqn stand off vclamp over an integrator node held at vss and leaked 0.63 nA each. Fix: a 2u/0.13u foot xnf under xno, gated by the OTA's clamp_b, drops 1.3 to 1.6 mV at 4 uA and leaves the stack 0.60 nA, and the precharge NMOS are stacks of two 0.5u/0.13u devices (0.10 nA each).
+
+The bench used to average over 20 to 30 us after pd rises, where the leakage has not settled. Copies of the ff_hot deck of 9467037 with a zero-volt source on every block's vdd, vclamp and vref inside gwalock_afe, run for 300 us of power-down, read the vdd share at 18.38, 15.13, 14.17 and 14.11 nA over 20 to 30, 70 to 80, 170 to 180 and 290 to 300 us after pd. After pd the drawn core's floating nodes (the CMFB followers' sources, the multipliers' mirror and foot nodes) sit near 0.1 V and are charged only by the followers' leakage, whose gates their sources bootstrap, so the core falls from 6.47 to 1.03 nA over about 250 us. The OTA's tail drifts from 0.52 V 20 us after pd to 0.41 V, and the displacement current of its 200 um2 input pair raises vref from 0.48 to 1.40 nA and vclamp by about 0.6 nA in the early window. Holding clk from 35 us moved the vdd share by 0.12 nA, so the clock adds little. The bench now averages over 270 to 300 us after pd, where no share moves by more than 0.03 nA against the 20 us before, and prints the sum over the old window as idd_early_na.
+
+Breakdown at ff_hot over 270 to 300 us after pd, from such copies with the circuits of 9467037 (before) and ae3f950 (after), the device currents read by `show` at the end of the run:
+
+| Pin | Before (nA) | After (nA) | Leading blocks and devices before | After |
+|---|---|---|---|---|
+| vclamp | 13.88 | 0.78 | xno through the vfb clamp xcfn and xcfp (12.29), precharge NMOS xwin and xwqn (1.25), elec clamp (0.33) | elec clamp (0.36, mostly the gate of the OTA's pair xpb), vfb clamp (0.24, the sink stack's 0.60 less 0.54 from xpo and xph), precharge stacks (0.19) |
+| vref | 0.48 | 0.48 | OTA pair xpa (0.31), multiplier pairs in the core (0.18) | unchanged |
+| istep | 0.09 | 0.09 | open istep diode | unchanged |
+| vdd | 13.96 | 13.96 | comparators 5.46 (1.37 each), drivers 3.92, TIA 2.18 (xsb 1.26 through the cascode xcb and the sink xnb, header xph 0.48), bias 1.20, core 1.03 (four CMFB followers, 0.15 each), load-gate pull-ups 0.16 | unchanged |
+| Sum | 28.41 | 15.32 | | |
+
+Tried on a copy of the TIA alone in its power-down state (op at ff_hot): an NMOS holding the OTA's tail at vss, gated by clamp, removes the tail's drift but raises the settled current from vdd, vref and vclamp by 0.29, 0.17 and 0.16 nA, so it was not kept. With a 4u foot of two fingers the TIA drew 0.89 nA from vclamp there, against 0.38 nA with the 2u foot. For the precharge NMOS, a single 1u/0.5u device leaks 5.2 nA (the halo again), a stack of two 1u devices 0.19 nA and a stack of two 0.5u devices 0.095 nA.
+
+After the change (`signoff sim signoff/gwalock.toml powerdown --corner tt,ss_cold,ff_hot --samples 0` on ae3f950, schematic blocks and extracted core) the sum reads 1.46 nA at tt, 0.31 nA at ss_cold and 15.32 nA at ff_hot, and idd_early_na 3.35, 0.70 and 21.25 nA. The foot lowers the output stage's current by 1.5 to 2.3 % (4.21 to 4.14 uA at tt, from an op of the tia_loop decks) and moves vtia's DC by about 5 uV. The same command with tia_loop, noise, wakeup, startup and cmfb_loop on ae3f950 and on ee2e744 gives the TIA's phase margin within 0.03 deg and with the calibration resistor within 0.24 deg, the noise, the wake-up time, the start-up and the CMFB loop unchanged, and the TIA error at ready 0.182, 0.265 and 0.155 % (0.184, 0.285 and 0.156 % before). Copies of the ss_cold wakeup decks of both runs with the integrator nodes saved put intp_i at 621.9 mV when hold falls, against 621.6 mV with the single 1u precharge NMOS, so the stacks still finish the precharge. The rest of the vdd share is spread over many devices of 0.1 to 0.5 nA, the largest single path being the OTA's right cascode and folding sink behind xsb (1.26 nA).
+
 ## Comparators kick the reference lines
 A copy of the ss_cold channel run with every node saved shows vthp, vthn and vcm moving together by about 50 mV at every clock edge: up by about 55 mV as the comparators start to precharge and down by about 45 mV as they start to evaluate, settling back in about 1.5 us. The eight threshold devices (6u/1u) couple the swing of their drains into the 1.5 pF holds, and vcm follows through the reference string. Between 500 and 542 us each line spans about 75 mV peak to peak, while their difference spans 63 to 79 mV (nominal 70 mV there), so the trip points move by several mV and the integrators' common-mode reference is disturbed at every clock. Not fixed yet: larger holds slow the wake-up, so the options are a lower-impedance string, a buffer, or smaller threshold devices with less offset margin. It is listed in signoff/pending (reference-kick).
 
