@@ -40,7 +40,8 @@ xph so clamp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xpo out o1 so vdd sg13_lv_pmos w=20u l=1u ng=4
 xno out vbn sn vss sg13_lv_nmos w=8u l=8u ng=8
 * the foot does the same for the sink, whose drain vclamp holds at 0.6 V in power-down, where
-* the long sink alone leaks 12.7 nA at ff_hot; short for the halo's low leakage, 1.3 to 1.6 mV at 4 uA
+* the long sink alone leaks 12.7 nA at ff_hot
+* short for the halo's low leakage, 1.3 to 1.6 mV across it at 4 uA
 xnf sn clamp_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * miller compensation, 0.7 pF for 9 to 10 MHz
