@@ -1,8 +1,11 @@
-wakeup: pd release with the calibration resistor driven
+wakeup: pd release with the calibration resistor or the randles sensor driven
 .include ../spice/gwalock_afe.spice
 .include gwalock_ctrl.inc
 
 .param tr=5n tclk=2.5u tref=100u tstart=26.25u tup=30.05u
+* sensor: 0 for the calibration resistor at elec, 1 for the randles sensor
+.param sensor=0
+.csparam tstop={tup+130u}
 
 * supply and logic inputs: down until tup
 * pd falls just after a rising clk edge, the slowest case for ready and clear of a race with that edge
@@ -24,10 +27,19 @@ vcl vcl 0 0.6
 rcl vcl vclamp 1k
 bst vdd istep i = 80n * tanh((v(vdd) - v(istep)) / 50m)
 
-* calibration resistor, driven
+* load, driven: the calibration resistor or the randles sensor
+* 100 ohm of rs and of the resistor is the stimulus source
 vs vs 0 sin(0.6 10m 10k {tstart})
 rsrc vs stim 100
-rcal stim elec 99.9k
+vld ld 0 {sensor}
+ssen stim sa ld 0 swon
+scal stim sb ld 0 swoff
+rsen sa sx 9.9k
+rct sx elec 200k
+cdl sx elec 80p
+rcal sb elec 99.9k
+.model swon sw vt=0.5 vh=0.1 ron=1m roff=1t
+.model swoff sw vt=0.5 vh=0.1 ron=1t roff=1m
 cel elec 0 2p
 
 xafe elec vref vclamp istep clk pdl clampl loil loql chopl upil dnil upql dnql rstl
@@ -39,7 +51,7 @@ xctl clk rst_n pd ref_i ref_q hi_i lo_i_cmp hi_q lo_q_cmp pdl clampl loil loql c
 .option method=gear reltol=1e-4
 .control
 save v(vdd) v(pd) v(ready) v(vtia) v(pdl) v(clampl)
-tran 20n 160u 0 50n
+tran 20n $&tstop 0 50n
 let half = v(vdd)[0]/2
 
 * edges of the wake-up sequence, each checked before use
@@ -72,7 +84,7 @@ end
 
 * settling: vtia at ready against one stimulus period later, over the swing amplitude in that period
 let tlater = tready + 100u
-if tready > tdown & tdown > 0 & tlater < 159u
+if tready > tdown & tdown > 0 & tlater < tstop - 1u
   meas tran v_ready find v(vtia) at=$&tready
   meas tran v_later find v(vtia) at=$&tlater
   meas tran v_max max v(vtia) from=$&tready to=$&tlater
