@@ -18,7 +18,14 @@ rc vc vcm 10k
 imi ibi 0 0.2u
 imq ibq 0 0.2u
 
-* clamp released
+* power-down released
+vpd0 pd0 0 0
+rpd0 pd0 pd 1k
+vpd1 pd1 0 {vdd}
+rpd1 pd1 pd_b 1k
+
+* clamp and hold released, and closed for the last pass
+.csparam vsup={vdd}
 vcl0 cl0 0 0
 rcl0 cl0 clamp 1k
 vcl1 cl1 0 {vdd}
@@ -33,7 +40,7 @@ rcal elec stim 1e15
 cel elec 0 2p
 
 * tia, with a series voltage and a shunt current injection between vo and vfb
-xtia elec vref vclamp vo vfb ib clamp clamp_b vdda vss gwalock_tia
+xtia elec vref vclamp vo vfb ib pd pd_b clamp clamp_b clamp clamp_b vdda vss gwalock_tia
 vmy vo ny dc 0
 vinj nx ny dc 0 ac 1
 iinj 0 ny dc 0 ac 0
@@ -57,11 +64,18 @@ op
 let idd = -i(vdda) * 1e6
 echo "idd_ua = $&idd"
 
-* first pass on the sensor, second on the calibration resistor
-foreach case 1 2
+* first pass on the sensor, second on the calibration resistor, third on the sensor as the follower
+* of the wake-up, elec clamped and vfb shorted to it
+foreach case 1 2 3
   if $case = 2
     alter rsol = 1e15
     alter rcal = 99.9k
+  end
+  if $case = 3
+    alter rsol = 9.9k
+    alter rcal = 1e15
+    alter vcl0 dc = $&vsup
+    alter vcl1 dc = 0
   end
 
   * voltage injection; the ota gain is read here with its real load
@@ -117,9 +131,14 @@ foreach case 1 2
     if $case = 1
       echo "ugf_mhz = $&ugf"
       echo "pm_deg = $&pm"
-    else
+    end
+    if $case = 2
       echo "ugf_cal_mhz = $&ugf"
       echo "pm_cal_deg = $&pm"
+    end
+    if $case = 3
+      echo "ugf_follower_mhz = $&ugf"
+      echo "pm_follower_deg = $&pm"
     end
   else
     echo "loop gain of pass $case never crosses unity, no margin given"

@@ -27,12 +27,12 @@ module gwalock_ctrl (
 );
 
     localparam int FRAME_CLOCKS = 160;
-    localparam int BIAS_DELAY = 1;
-    localparam int CLAMP_DELAY = 3;
+    localparam int CLAMP_DELAY = 1;
     localparam int READY_DELAY = 6;
 
     // previous reference samples
     logic       ref_i_last, ref_q_last;
+    logic       pd_held;
     logic [2:0] awake_edges;
     logic       in_frame;
     logic [7:0] elapsed;
@@ -47,6 +47,10 @@ module gwalock_ctrl (
     function automatic logic signed [1:0] decision(input logic up, input logic down);
         return (up && !down) ? 2'sd1 : (down && !up) ? -2'sd1 : 2'sd0;
     endfunction
+
+    // bias released as pd falls and held again at the first edge that sees pd high
+    // the early release lets the TIA settle as a follower before the clamp release
+    assign pdl = pd_held && (pd || !rst_n);
 
     always_comb begin
         ref_i_rise = ref_i && !ref_i_last;
@@ -65,7 +69,7 @@ module gwalock_ctrl (
             ref_i_last <= 1'b0;
             ref_q_last <= 1'b0;
             awake_edges <= '0;
-            pdl <= 1'b1;
+            pd_held <= 1'b1;
             clampl <= 1'b1;
             ready <= 1'b0;
         end else begin
@@ -75,13 +79,13 @@ module gwalock_ctrl (
             // wake-up sequence, counted in edges that saw pd low
             if (pd) begin
                 awake_edges <= '0;
-                pdl <= 1'b1;
+                pd_held <= 1'b1;
                 clampl <= 1'b1;
                 ready <= 1'b0;
             end else begin
                 if (awake_edges != 3'd7)
                     awake_edges <= awake_edges + 3'd1;
-                pdl <= awake_edges < BIAS_DELAY;
+                pd_held <= 1'b0;
                 clampl <= awake_edges < CLAMP_DELAY;
                 ready <= awake_edges >= READY_DELAY;
             end

@@ -18,7 +18,7 @@ xdrv clk pdl clampl loil loql chopl upil dnil upql dnql rstl clkc pd pd_b clamp 
 + hold hold_b vdd vss gwalock_drv
 
 * transimpedance stage, output joined to the feedback network
-xtia elec vref vclamp vtia vtia ib_tia clamp clamp_b vdd vss gwalock_tia
+xtia elec vref vclamp vtia vtia ib_tia pd pd_b clamp clamp_b hold hold_b vdd vss gwalock_tia
 
 * multipliers and integrators, each cmfb diode joined to its load gates
 xcore vref vtia ib_mi ib_mq vcm pg_i pg_i pg_q pg_q vstn vstp lo_i lo_i_b lo_q lo_q_b chop chop_b

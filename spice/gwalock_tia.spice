@@ -2,9 +2,10 @@
 
 .include gwalock_ota.spice
 
-.subckt gwalock_tia elec vref vclamp vo vfb ib clamp clamp_b vdd vss
+.subckt gwalock_tia elec vref vclamp vo vfb ib pd pd_b clamp clamp_b hold hold_b vdd vss
 
-xota vref elec vo ib clamp clamp_b vdd vss gwalock_ota
+* the ota wakes with the bias, ahead of the clamp release
+xota vref elec vo ib pd pd_b vdd vss gwalock_ota
 
 * rf 1 Mohm rhigh in eight segments, 306 um in all
 * the kit's rhigh model reads 11 % above 1360 ohm/sq at this width, so the length is cut to match
@@ -21,10 +22,17 @@ xr8 r7 elec vss rhigh w=0.5e-6 l=38.3e-6 b=0
 xcf elec vfb cap_cmim w=25.8e-6 l=25.8e-6
 
 * clamp to vclamp in power-down, with vo joined to vfb in gwalock_afe
+* elec stays clamped until the clamp release, vfb only until the bias release
 xcen elec clamp vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcep elec clamp_b vclamp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcfn vfb clamp vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcfp vfb clamp_b vclamp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcfn vfb pd vclamp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcfp vfb pd_b vclamp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* follower while held: vfb shorted to elec, so the ota holds elec at vref plus its own offset
+* against the clamp, and the sensor's double layer is at its working voltage at the clamp release
+* open in power-down, where both ends sit at vclamp
+xfbn vfb hold elec vss sg13_lv_nmos w=1u l=0.13u ng=1
+xfbp vfb hold_b elec vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wire loads
 cw1 elec vss 20f

@@ -15,7 +15,7 @@ xbias pd pd_b istep ib_tia ib_mi ib_mq vstn vstp vcm vthp vthn vdd vss gwalock_b
 cth1 vthp vss 40f
 cth2 vthn vss 40f
 
-* references, clamp released
+* references, clamp and hold released
 vr vr 0 0.6
 rr vr vref 10k
 vcl vcl 0 0.6
@@ -37,7 +37,7 @@ iel 0 elec dc 0 ac 1
 cel elec 0 2p
 
 * tia, its feedback current through vfm
-xtia elec vref vclamp vtia vfb ib_tia clamp clamp_b vdd vss gwalock_tia
+xtia elec vref vclamp vtia vfb ib_tia pd pd_b clamp clamp_b clamp clamp_b vdd vss gwalock_tia
 vfm vtia vfb dc 0
 
 * next stage: the core with static lo and chop, integrators held in reset
