@@ -192,6 +192,12 @@ Review of the first cut
      - blocks the noise row
      - the 10 kHz point run alone, inoise_spectrum read as a scalar
      - noise bench, row noise
+   * - FC-7
+     - With the sensor at elec, the OTA woken at the clamp release left vtia 8 to 43 % off its
+       swing at ready.
+     - misses wakeup_settled
+     - the OTA wakes with the bias as a follower, and the bias is released as pd falls
+     - wakeup bench, row wakeup_settled_sensor
 
 Review of the drawn core
 ------------------------

@@ -299,3 +299,23 @@ The bench now keeps xtrtol at its default. This is a measured choice, not a cure
 
 ## Wake-up run stopped at slow_cold_high
 In make crossings at c02523d the wakeup bench at slow_cold_high (ss, 1.32 V, 0 C) stopped with 'timestep too small ... cause unrecorded' at 67.5 us, on a rising clock edge after the ready edge, so wakeup_time and wakeup_settled have no figure there (doc/corner_crossings.md). The wakeup bench has no pause before its clock edges, unlike the channel bench. The stop was not traced, and it is listed under corner-crossings in signoff/pending.
+
+## Wake-up with the sensor at elec
+The wakeup bench loaded elec with the calibration resistor alone. With the Randles sensor in its place (`--at sensor=1`, row wakeup_settled_sensor), `signoff sim signoff/gwalock.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on 7b41144 read 14.98, 43.46 and 8.48 % against 1 %, while the calibration resistor read 0.18, 0.28 and 0.16 % (extracted core). The cause was the OTA's own power-down clamp, released on the same edge as the clamps of elec and vtia, three clocks before ready. The OTA restarted from its rails with its output stage unbalanced, so its output sink pulled vtia towards vss before the first stage had pulled o1 down, and elec dipped by tens of mV. With the sensor the loop's unity-gain frequency is about 0.2 MHz, and the recovery took 13 to 30 us.
+
+Fix, in two parts. The OTA's clamp and the clamp of vfb now follow pd, and a transmission gate on hold (xfbn, xfbp) joins vfb to elec while elec is still clamped, so the OTA wakes with the bias as a follower that holds elec at vref plus its own offset. tia_loop's third pass gives this follower 75.1 to 86.8 deg with the sensor and 2 pF at elec. With the old edges this left 2.35, 7.37 and 0.78 % with the sensor (the same command on the tree before the logic change), because at the clamp release Cf starts from zero instead of the signal level, and with 80 pF at elec the closed loop settles through a pole pair near 70 to 85 kHz that decays in 2.3 to 2.9 us. About 12 us are needed after the clamp release at ss_cold, so the clamp is now released at the second edge that sees pd low, 12.5 us before ready. The OTA's start still dips elec for about 1 us at ss_cold, and the double layer then relaxes with Cdl (Rs || Rct), about 0.76 us, so the bias is now released as pd falls (pdl is pd gated by its registered copy) rather than at an edge. Hand copies of the sign-off decks at ss_cold with the sensor, which are not sign-off figures, read 4.84 % with the bias and clamp released at the first and second edges and 2.77 % at the first and third.
+
+`signoff sim signoff/gwalock.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on 06a63f8 (extracted core) reads ready at 17.46 us and:
+
+| pd falls | Load | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 50 ns after a rising clk edge (bench default) | calibration resistor | 0.16 % | 0.47 % | 0.13 % |
+| 50 ns after a rising clk edge (bench default) | sensor | 0.12 % | 0.18 % | 0.35 % |
+| at a falling clk edge, 20 us before a ref_i rise (`--at tup=106.25e-6`, ready at 16.26 us) | calibration resistor | 0.03 % | 0.15 % | 0.02 % |
+| at a falling clk edge, 20 us before a ref_i rise (`--at tup=106.25e-6`, ready at 16.26 us) | sensor | 0.04 % | 0.98 % | 0.02 % |
+
+The falling-edge phase leaves only 3.75 us between the bias release and the clamp release, against 4.95 us in the bench's default phase, and at ss_cold with the sensor it meets the limit with 0.02 % to spare. A pd that falls just before a rising edge would leave 2.5 us, which the flow's SDC excludes (pd changes after a falling edge). On hand copies at that phase and corner, the vfb clamp held through the follower phase, with the gate as drawn or at a third or a sixth of its size, an elec clamp of twice the size, and the OTA's inverting input switched from elec to vfb while held read 0.96 to 2.28 %. Only the input switch together with an elec clamp four times the size did better (0.78 %), but it read 0.19 % at tt against 0.04 %, puts a switch in the signal path and adds gate area on the clamp lines, so it was not taken.
+
+At the falling-edge phase with the sensor, `signoff sim crossings/gwalock_crossings.toml wakeup --corner slow_cold_high,fast_hot_low --at tup=106.25e-6 --at sensor=1` on 06a63f8 reads 0.58 % at slow_cold_high, which now runs through, and 0.01 % at fast_hot_low. Two mismatch samples at tt with the sensor (`--corner tt --samples 2 --at sensor=1`) read 0.14 and 0.06 %.
+
+In power-down both ends of the new gate sit at vclamp. A copy of the ff_hot powerdown deck of 06a63f8 without it draws 0.011 nA less from vdd and 0.010 nA less from vclamp. `signoff sim ... powerdown` reads 2.41, 1.21 and 18.50 nA, against 2.41, 1.21 and 18.49 nA from the same command on 7b41144. tia_loop, noise and startup read the same as before at the three corners, the channel at tt reads the same counts and errors (80, 1, 40 and 37, 1.553 %, 0.358 deg, 15.70 uA), and the flow's setup slack moves from 623.46 to 623.48 ns with the new path from pd to pdl.
