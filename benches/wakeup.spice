@@ -2,13 +2,14 @@ wakeup: pd release with the calibration resistor or the randles sensor driven
 .include ../spice/gwalock_afe.spice
 .include gwalock_ctrl.inc
 
-.param tr=5n tclk=2.5u tref=100u tstart=26.25u tup=30.05u
+.param tr=5n tclk=2.5u tref=100u tstart=26.25u tup=31.25u
 * sensor: 0 for the calibration resistor at elec, 1 for the randles sensor
 .param sensor=0
 .csparam tstop={tup+130u}
 
 * supply and logic inputs: down until tup
-* pd falls just after a rising clk edge, the slowest case for ready and clear of a race with that edge
+* pd falls at a falling clk edge, as the logic's inputs change, 95 us before a ref_i rise
+* this is the slowest case for ready, with the shortest follower phase before the clamp release
 vdd vdd 0 {vdd}
 vss vss 0 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tclk/2-tr} {tclk})

@@ -27,8 +27,12 @@ module gwalock_ctrl (
 );
 
     localparam int FRAME_CLOCKS = 160;
-    localparam int CLAMP_DELAY = 1;
-    localparam int READY_DELAY = 6;
+    // clamp released at the third edge that sees pd low: with pd at a falling edge the follower
+    // phase lasts 6.25 us, in which elec and the sensor's double layer recover from the OTA's start
+    localparam int CLAMP_DELAY = 2;
+    // ready five edges after the clamp release, the 12.5 us that the closed loop with the sensor
+    // needs at ss_cold, and 18.75 us after pd falls at a falling edge
+    localparam int READY_DELAY = 7;
 
     // previous reference samples
     logic       ref_i_last, ref_q_last;

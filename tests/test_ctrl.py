@@ -82,8 +82,8 @@ def test_garbled_output_is_refused(text):
     ("valid <= counting && frame_end;", "valid <= frame_end;", {"power_down", "power_down_mid_frame"}),
     ("end else if (pd || frame_end) begin", "end else if (frame_end) begin", {"power_down_mid_frame"}),
     ("assign pdl = pd_held && (pd || !rst_n);", "assign pdl = pd_held;", {"wake_up"}),
-    ("CLAMP_DELAY = 1", "CLAMP_DELAY = 2", {"wake_up"}),
-    ("READY_DELAY = 6", "READY_DELAY = 5", {"wake_up"}),
+    ("CLAMP_DELAY = 2", "CLAMP_DELAY = 1", {"wake_up"}),
+    ("READY_DELAY = 7", "READY_DELAY = 6", {"wake_up"}),
 ])
 def test_broken_logic_fails_its_case(tmp_path, original, broken, checks):
     source = (ROOT / "rtl/gwalock_ctrl.sv").read_text()

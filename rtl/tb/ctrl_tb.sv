@@ -346,15 +346,15 @@ module ctrl_tb;
         repeat (4) next_edge();
     endtask
 
-    // bias released as pd falls, clamp at the edge after the one that sees pd low, ready five edges later
+    // bias released as pd falls, clamp at the third edge that sees pd low, ready five edges later
     task automatic wake_up(input string check);
         @(negedge clk) pd = 1'b0;
         #1;
         if (pdl !== 1'b0)
             fail(check, $sformatf("pdl %b after pd fell", pdl));
-        for (int low_edges = 1; low_edges <= 7; low_edges++) begin
+        for (int low_edges = 1; low_edges <= 9; low_edges++) begin
             next_edge();
-            if ({pdl, clampl, ready} !== {1'b0, low_edges < 2, low_edges >= 7})
+            if ({pdl, clampl, ready} !== {1'b0, low_edges < 3, low_edges >= 8})
                 fail(check, $sformatf("pdl clampl ready %b%b%b at edge %0d with pd low",
                                       pdl, clampl, ready, low_edges));
         end
