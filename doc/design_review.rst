@@ -198,6 +198,12 @@ Review of the first cut
      - misses wakeup_settled
      - the OTA wakes with the bias as a follower, and the bias is released as pd falls
      - wakeup bench, row wakeup_settled_sensor
+   * - FC-8
+     - With pd at a falling clk edge, a 3.75 us follower phase left vtia up to 1.25 % off its
+       swing at ready at ss_cold.
+     - misses wakeup_settled
+     - clamp released at the third edge, ready at the eighth
+     - row wakeup_settled_phase
 
 Review of the drawn core
 ------------------------

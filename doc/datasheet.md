@@ -59,19 +59,19 @@ The logic registers its inputs on the rising edge of clk. The comparators are re
 
 A frame starts at the first rising edge at which ref_i is seen high after being low, once ready is set. At the frame start the counters are cleared, the integrators are shorted by a reset pulse of about 70 ns (53 to 91 ns over the corners) and chop is set. After 160 clocks (400 us) the counts are latched, valid is pulsed for one clock, and the next frame starts on the same edge. The decision taken at the last falling edge of a frame is counted in that frame and its step is suppressed, and a step still pending when a path's own reference changes sign inside a frame is dropped, neither moved nor counted. At the frame's end the first rule takes priority.
 
-| Event after pd falls | Rising edges that saw pd low before it | Time |
+| Event after pd falls | Rising edges that saw pd low before it | Time, pd at a falling clk edge |
 |---|---|---|
 | bias released | none, as pd falls | about 15 ns |
-| clamp released, integrators' precharge ends | 1 | 2.5 to 5 us |
-| ready | 6 | 15 to 17.5 us |
+| clamp released, integrators' precharge ends | 2 | 6.25 us |
+| ready | 7 | 18.75 us |
 
 The bias is released as soon as pd falls, and it is taken down again at the first rising edge that sees pd high.
 
-While pd is high, the bias is off, the istep diode is opened, the comparator clock is stopped, the integrators are held at vss and elec and the TIA output are clamped to vclamp, which keeps the sensor's double layer at its working voltage. Between the bias release and the clamp release the TIA output's clamp is open and a transmission gate joins the output to elec, which stays clamped. The OTA then wakes as a follower that holds elec at vref plus its own offset, and the integrators are precharged to vclamp. At the clamp release the loop closes through Rf and Cf, and vtia builds up the signal from the level of elec. With the Randles sensor this takes about 12 us at ss_cold, because the loop with 80 pF at elec settles through a pole pair near 70 to 85 kHz, which is why the clamp is released 12.5 us before ready. With pd falling just after a falling edge, the follower phase lasts 3.75 us, the shortest for which the wake-up rows are shown below.
+While pd is high, the bias is off, the istep diode is opened, the comparator clock is stopped, the integrators are held at vss and elec and the TIA output are clamped to vclamp, which keeps the sensor's double layer at its working voltage. Between the bias release and the clamp release the TIA output's clamp is open and a transmission gate joins the output to elec, which stays clamped. The OTA then wakes as a follower that holds elec at vref plus its own offset, and the integrators are precharged to vclamp. At the clamp release the loop closes through Rf and Cf, and vtia builds up the signal from the level of elec. With the Randles sensor this takes about 12 us at ss_cold, because the loop with 80 pF at elec settles through a pole pair near 70 to 85 kHz, which is why the clamp is released 12.5 us before ready. The follower phase lasts 6.25 us with pd at a falling edge, long enough at ss_cold for elec and the sensor's double layer to recover from the OTA's start, which dips elec by a few mV about 1 to 2 us after pd falls. The wake-up rows below give the worst figure over the pd phases run across one stimulus period.
 
 ## Performance
 
-The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from `signoff run signoff/gwalock.toml` on commit 37b9d74, and the core's step from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS). In that run the channel bench still carried `.option xtrtol=3`, and six of its eleven runs stopped with 'timestep too small'. The channel figures below come from copies of all eleven of its decks with that option removed, as the bench now runs, and every copy ran through (doc/notes.md). The clean-clone run of .ci/run on d2095d1, whose channel bench runs without the option, gave the same channel and model figures (SIGNOFF OPEN with only model_agreement open, both planted faults caught, 2550 s). The TIA's wake-up follower and the bias release as pd falls (06a63f8) came after that run. The rows they can move were run again on 06a63f8 with `signoff sim`: the wake-up, power-down and flow rows below name that run, and the TIA phase margins, the noise, the bias start-up and the channel at tt (counts 80, 1, 40 and 37, 1.55 %, 0.36 deg, 15.70 uA) read the same there. The margin is the worst corner's distance from the limit.
+The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from `signoff run signoff/gwalock.toml` on commit 37b9d74, and the core's step from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS). In that run the channel bench still carried `.option xtrtol=3`, and six of its eleven runs stopped with 'timestep too small'. The channel figures below come from copies of all eleven of its decks with that option removed, as the bench now runs, and every copy ran through (doc/notes.md). The clean-clone run of .ci/run on d2095d1, whose channel bench runs without the option, gave the same channel and model figures (SIGNOFF OPEN with only model_agreement open, both planted faults caught, 2550 s). The TIA's wake-up follower, the bias release as pd falls, the foot of the OTA's output sink and the present wake-up edges (9829c5f) came after that run. Most rows they can move were run again on 9829c5f with `signoff sim`, and the TIA, supply, power-down, wake-up and flow rows below name those runs; the mismatch samples and the integrator hold time were not run again. There the noise, the integrator common-mode loop, the bias start-up, the channel's counts and its real-part and phase errors at the three corners, the forced offsets included, read as given below, and the model row reads the same (`signoff sim signoff/gwalock.toml model`). The margin is the worst corner's distance from the limit.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -83,24 +83,23 @@ The multiplier-and-integrator core is drawn and simulated from its extracted net
 | Phase error with 1.5 mV forced at elec | at most 3 deg | | 0.48 deg and 0.18 deg | 0.76 deg and 0.07 deg | 2.24 deg | extracted core |
 | Input-referred noise at 10 kHz, .noise estimate | at most 1 pA/rtHz | 0.60 | 0.55 | 0.70 | 0.30 | extracted core, choppers static |
 | TIA phase margin with the sensor | at least 55 deg | 99.0 | 104.5 | 85.9 | 30.9 deg | schematic |
-| TIA phase margin with the calibration resistor | | 76.0 | 82.3 | 64.5 | | schematic |
-| TIA follower phase margin between the bias and clamp releases, sensor at elec | | 77.9 | 86.8 | 75.1 | | schematic, `signoff sim signoff/gwalock.toml tia_loop` on 06a63f8 |
-| OTA DC gain and GBW, Rf and sensor connected | | 101.9 dB, 9.94 MHz | 101.8 dB, 9.17 MHz | 95.7 dB, 9.39 MHz | | schematic |
+| TIA phase margin with the calibration resistor | | 75.8 | 82.1 | 64.4 | | schematic, `signoff sim signoff/gwalock.toml tia_loop` on 9829c5f |
+| TIA follower phase margin between the bias and clamp releases, sensor at elec | | 77.9 | 86.6 | 75.2 | | same run |
+| OTA DC gain and GBW, Rf and sensor connected | | 102.0 dB, 9.94 MHz | 102.0 dB, 9.17 MHz | 95.8 dB, 9.39 MHz | | same run |
 | Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.6 | 83.7 | 28.7 deg | extracted core |
 | Integrator hold time constant | at least 130 us | 214.1 | 279.8 | 168.7 | 38.7 us | extracted core |
-| Supply current while converting, istep included | at most 25 uA at tt | 15.70 uA | 11.68 uA | 21.91 uA | 9.30 uA | extracted core |
-| Power-down current, sum over vdd, vclamp, vref and istep | at most 20 nA at ff_hot | 1.46 nA | 0.31 nA | 15.32 nA | 4.68 nA | extracted core, `signoff sim signoff/gwalock.toml powerdown --samples 0` of ae3f950 |
-| Power-down release to ready, pd falling just after a rising clk edge | at most 20 us | 17.46 | 17.46 | 17.46 | 2.54 us | extracted core, `signoff sim signoff/gwalock.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on 06a63f8 |
-| TIA output at ready against its settled swing, calibration resistor | at most 1 % | 0.16 % | 0.47 % | 0.13 % | 0.53 % | same run |
-| TIA output at ready against its settled swing, Randles sensor | at most 1 % | 0.12 % | 0.18 % | 0.35 % | 0.65 % | same run (sensor=1) |
-| The same two figures with pd falling at a falling clk edge, resistor and sensor (ready at 16.26 us) | at most 1 % | 0.03 and 0.04 % | 0.15 and 0.98 % | 0.02 and 0.02 % | 0.02 % | same command with `--at tup=106.25e-6` |
+| Supply current while converting, istep included | at most 25 uA at tt | 15.62 uA | 11.61 uA | 21.81 uA | 9.38 uA | extracted core, `signoff sim signoff/gwalock.toml channel --corner tt,ss_cold,ff_hot --samples 0` on 9829c5f |
+| Power-down current, sum over vdd, vclamp, vref and istep | at most 20 nA at ff_hot | 1.46 nA | 0.31 nA | 15.32 nA | 4.68 nA | extracted core, `signoff sim signoff/gwalock.toml wakeup powerdown tia_loop noise startup cmfb_loop --corner tt,ss_cold,ff_hot --samples 0` on 9829c5f |
+| Power-down release to ready, pd at a falling clk edge | at most 20 us | 18.76 | 18.76 | 18.76 | 1.24 us | same run |
+| TIA output at ready against its settled swing, Randles sensor, worst over thirteen pd phases | at most 1 % | 0.39 % | 0.45 % | 0.57 % | 0.43 % | same run and the phase sweeps of doc/notes.md, logic of 9829c5f |
+| TIA output at ready against its settled swing, calibration resistor, worst over seven pd phases (twelve at ss_cold) | at most 1 % | 0.28 % | 0.73 % | 0.39 % | 0.27 % | same |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | 19.7 us | schematic |
 | Model against transistors on the sensor's count_i | at most 3 % | 0 % (40 and 40) | 0 % (45 and 45) | 3.03 % (34 and 33), missed | -0.03 % | model and extracted core, `signoff sim signoff/gwalock.toml model` of 8d6bf0e (doc/model.md) |
 | I/Q gain mismatch, 10 samples at tt (stretch) | at most 1 % | 0.20 to 3.99 % | | | | extracted core |
 | Core step, one 80 nA pulse of 2.5 us | 100 to 170 mV | 138.7 | 124.0 | 156.7 | 13.3 mV | extracted core, core.toml |
 | Counts: calibration resistor (I, Q), sensor (I, Q) | | 80, 1, 40, 37 | 87, -3, 45, 39 | 69, 2, 33, 33 | | extracted core |
 | Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | | Icarus |
-| Logic after the stock OpenROAD flow: setup slack, hold slack, route violations | at least 0, at least 0, 0 | 623.48 ns, 0.172 ns, 0 | | | | slow and fast Liberty corners, 5 % derate, `signoff sim signoff/gwalock.toml flow` on 06a63f8 |
+| Logic after the stock OpenROAD flow: setup slack, hold slack, route violations | at least 0, at least 0, 0 | 623.56 ns, 0.174 ns, 0 | | | | slow and fast Liberty corners, 5 % derate, `signoff sim signoff/gwalock.toml flow` on 9829c5f |
 
 One count of the sensor's count_i is about 2.5 % of its real part, and one count of the calibration frame's count_q turns the calibration factor by about 0.7 deg, so the errors move in steps of that size between runs whose trajectories differ slightly (at ff_hot the runs with 1.5 mV forced at elec read 2.93 % with a calibration count_q of 3 and 1.65 % with 2). ngspice's transient can stop with 'timestep too small' on this channel. In the traced cases one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the transistor model then stops every retry (doc/notes.md). With the bench's present options all eleven sign-off runs go through, but on earlier netlists runs with these options stopped too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
 

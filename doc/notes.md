@@ -324,7 +324,7 @@ In make crossings at c02523d the wakeup bench at slow_cold_high (ss, 1.32 V, 0 C
 ## Wake-up with the sensor at elec
 The wakeup bench loaded elec with the calibration resistor alone. With the Randles sensor in its place (`--at sensor=1`, row wakeup_settled_sensor), `signoff sim signoff/gwalock.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on 7b41144 read 14.98, 43.46 and 8.48 % against 1 %, while the calibration resistor read 0.18, 0.28 and 0.16 % (extracted core). The cause was the OTA's own power-down clamp, released on the same edge as the clamps of elec and vtia, three clocks before ready. The OTA restarted from its rails with its output stage unbalanced, so its output sink pulled vtia towards vss before the first stage had pulled o1 down, and elec dipped by tens of mV. With the sensor the loop's unity-gain frequency is about 0.2 MHz, and the recovery took 13 to 30 us.
 
-Fix, in two parts. The OTA's clamp and the clamp of vfb now follow pd, and a transmission gate on hold (xfbn, xfbp) joins vfb to elec while elec is still clamped, so the OTA wakes with the bias as a follower that holds elec at vref plus its own offset. tia_loop's third pass gives this follower 75.1 to 86.8 deg with the sensor and 2 pF at elec. With the old edges this left 2.35, 7.37 and 0.78 % with the sensor (the same command on the tree before the logic change), because at the clamp release Cf starts from zero instead of the signal level, and with 80 pF at elec the closed loop settles through a pole pair near 70 to 85 kHz that decays in 2.3 to 2.9 us. About 12 us are needed after the clamp release at ss_cold, so the clamp is now released at the second edge that sees pd low, 12.5 us before ready. The OTA's start still dips elec for about 1 us at ss_cold, and the double layer then relaxes with Cdl (Rs || Rct), about 0.76 us, so the bias is now released as pd falls (pdl is pd gated by its registered copy) rather than at an edge. Hand copies of the sign-off decks at ss_cold with the sensor, which are not sign-off figures, read 4.84 % with the bias and clamp released at the first and second edges and 2.77 % at the first and third.
+Fix, in two parts. The OTA's clamp and the clamp of vfb now follow pd, and a transmission gate on hold (xfbn, xfbp) joins vfb to elec while elec is still clamped, so the OTA wakes with the bias as a follower that holds elec at vref plus its own offset. tia_loop's third pass gives this follower 75.1 to 86.8 deg with the sensor and 2 pF at elec. With the old edges this left 2.35, 7.37 and 0.78 % with the sensor (the same command on the tree before the logic change), because at the clamp release Cf starts from zero instead of the signal level, and with 80 pF at elec the closed loop settles through a pole pair near 70 to 85 kHz that decays in 2.3 to 2.9 us. About 12 us are needed after the clamp release at ss_cold, so the clamp was then released at the second edge that sees pd low, 12.5 us before ready (the third since 9829c5f, in the section below). The OTA's start still dips elec for about 1 us at ss_cold, and the double layer then relaxes with Cdl (Rs || Rct), about 0.76 us, so the bias is now released as pd falls (pdl is pd gated by its registered copy) rather than at an edge. Hand copies of the sign-off decks at ss_cold with the sensor, which are not sign-off figures, read 4.84 % with the bias and clamp released at the first and second edges and 2.77 % at the first and third.
 
 `signoff sim signoff/gwalock.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on 06a63f8 (extracted core) reads ready at 17.46 us and:
 
@@ -340,3 +340,26 @@ The falling-edge phase leaves only 3.75 us between the bias release and the clam
 At the falling-edge phase with the sensor, `signoff sim crossings/gwalock_crossings.toml wakeup --corner slow_cold_high,fast_hot_low --at tup=106.25e-6 --at sensor=1` on 06a63f8 reads 0.58 % at slow_cold_high, which now runs through, and 0.01 % at fast_hot_low. Two mismatch samples at tt with the sensor (`--corner tt --samples 2 --at sensor=1`) read 0.14 and 0.06 %.
 
 In power-down both ends of the new gate sit at vclamp. A copy of the ff_hot powerdown deck of 06a63f8 without it draws 0.011 nA less from vdd and 0.010 nA less from vclamp. `signoff sim ... powerdown` reads 2.41, 1.21 and 18.50 nA, against 2.41, 1.21 and 18.49 nA from the same command on 7b41144. tia_loop, noise and startup read the same as before at the three corners, the channel at tt reads the same counts and errors (80, 1, 40 and 37, 1.553 %, 0.358 deg, 15.70 uA), and the flow's setup slack moves from 623.46 to 623.48 ns with the new path from pd to pdl.
+
+## Wake-up with the sensor at a falling-edge pd phase
+The wakeup bench released pd just after a rising clk edge, which the ports no longer allow, and the falling-edge phase had been run at one stimulus phase only (tup = 106.25 us, pd 20 us before a ref_i rise, 0.98 %). `signoff sim signoff/gwalock.toml wakeup --corner ss_cold --samples 0 --at sensor=1 --at tup=88.75e-6,92.55e-6,93.75e-6` on 7358982 (extracted core) read 1.25 % at tup = 88.75 us (pd at a falling edge 37.5 us before a ref_i rise) and 1.13 % at 93.75 us (32.5 us) against 1 %, with ready at 16.26 us. With pd 50 ns after the rising edge before the 93.75 us falling edge (tup = 92.55 us), the clamp release and ready come at the same instants but the follower phase lasts 4.96 us instead of 3.75 us, and it read 0.45 %. Row wakeup_settled_phase now judges the sensor at tup = 88.75 and 93.75 us at every corner.
+
+Cause, from hand copies of the 88.75 and 92.55 us decks that save more nodes (not sign-off figures): at ss_cold the OTA's bias line settles about 2 us after pd falls, and its first-stage output o1 falls from vdd 1 to 2 us after pd. That start dips elec by about 4.6 mV against the clamp and moves the double layer (v(sx) - v(elec)) 12 mV off its settled waveform. The double layer then relaxes with Cdl (Rs || Rct), about 0.7 us, and was still about 1 mV off at the clamp release 3.75 us after pd (0.2 mV with the 4.96 us follower phase). The closed loop rang that out through ready: vtia was 14.9 % of its swing off 9 us after pd, crossed zero near 13.7 us and was 1.19 % off at 15 us and 1.25 % at ready.
+
+Fix (9829c5f): the clamp is released at the third rising edge that sees pd low instead of the second, so the follower phase lasts 6.25 us with pd at a falling edge, and ready still comes five edges after the clamp release, so the closed loop keeps the 12.5 us that it needs with the sensor at ss_cold. Ready now comes 18.76 us after pd falls at a falling edge, against 20 us; pd just after a rising edge, which the ports exclude, would give about 19.96 us. The wakeup bench's default pd phase is now a falling edge 95 us before a ref_i rise (tup = 31.25 us, 5 us after the stimulus starts). The logic's testbench and mutation cases follow the new edges.
+
+Runs on the logic of 9829c5f, extracted core (the sweeps ran in a work tree of 7358982 with the two delays of 9829c5f set in rtl/gwalock_ctrl.sv, whose logic, netlists and wakeup deck differ from 9829c5f only in comments and the deck's default tup, which --at sets):
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ready after pd | 18.76 us | 18.76 us | 18.76 us |
+| sensor, default phase (tup = 31.25 us) | 0.39 % | 0.30 % | 0.03 % |
+| sensor, tup = 88.75 and 93.75 us (row wakeup_settled_phase) | 0.25 and 0.10 % | 0.34 and 0.29 % | 0.25 and 0.15 % |
+| sensor, worst of twelve falling-edge phases, tup = 56.25 to 146.25 us in 10 us steps and 88.75, 93.75 us | 0.38 % (126.25 us) | 0.45 % (86.25 us) | 0.57 % (136.25 us) |
+| calibration resistor, default phase | 0.28 % | 0.70 % | 0.12 % |
+| calibration resistor, worst of six phases, tup = 56.25, 76.25, 88.75, 96.25, 116.25 and 136.25 us | 0.22 % | 0.28 % | 0.39 % (88.75 us) |
+| calibration resistor at ss_cold, tup = 121.25 to 133.75 us in 2.5 us steps | | 0.13 to 0.73 % (0.73 % at 131.25 us) | |
+
+Commands: `signoff sim signoff/gwalock.toml wakeup powerdown tia_loop noise startup cmfb_loop --corner tt,ss_cold,ff_hot --samples 0` on 9829c5f for the default phase and the row; `signoff sim signoff/gwalock.toml wakeup --corner tt,ss_cold,ff_hot --samples 0 --at sensor=1 --at tup=...` and `--at sensor=0 --at tup=...` for the sweeps; `signoff sim signoff/gwalock.toml wakeup --corner ss_cold --samples 0 --at sensor=0 --at tup=121.25e-6,...,133.75e-6` on 9829c5f for the last row. The figure moves by up to 0.55 % between neighbouring phases run, since ready samples the residue of the loop's ring at a different point of the stimulus, so a phase between those run could read higher than the worst given here.
+
+With the calibration resistor at ss_cold the worst phase is set by a second effect, seen in a hand copy of the default-phase deck that saves more nodes: between the end of the integrators' precharge and the first frame no step is taken, so the integrators run free (intp_i and intn_i 0.85 and 0.46 V at ready in that copy). After the falling clk edge 1.25 us before ready, with the low sides near 0.47 V, vref sags through the bench's 10 kOhm vref source, 0.18, 0.12 and 0.06 mV low 0.25, 0.75 and 1.25 us after that edge, against at most 0.015 mV at the same points of the two clock periods before. elec follows vref, and vtia moves from 0.03 % of its swing 0.5 us before that edge to 0.64 % 0.5 us after it and 0.70 % (about 1 mV) at ready. One stimulus period later the frames hold the integrators in their window and the reference waveform has no such sag. Which device of the core pulls vref was not traced; the effect stays inside the limit at the phases run.
