@@ -17,13 +17,13 @@ gwalock is a lock-in ADC channel for one electrode of an electrochemical biosens
 
 doc/datasheet.md gives every figure of the specification at tt, ss_cold and ff_hot with its margin, the run that made it and whether it comes from the model, the schematic or the extracted core. The multiplier-and-integrator core is drawn (layout/gwalock_core.py, 198.4 by 69.95 um, 13,878 um2) and is simulated from its extracted netlist in every bench that instantiates it. The other blocks are schematics with estimated wire loads.
 
-In `signoff run signoff/gwalock.toml` on commit 37b9d74 (SIGNOFF OPEN), every binding row that has a figure meets its limit, while the stretch row on I/Q gain mismatch reads 0.20 to 3.99 % over ten samples against 1 %. Six of its eleven channel runs stopped with 'timestep too small' in ngspice under the bench's `.option xtrtol=3`. Copies of all eleven decks without that option ran through, and the bench now runs without it. The clean-clone run of .ci/run on d2095d1 repeated their figures (core.toml SIGNOFF PASS, gwalock.toml SIGNOFF OPEN with only model_agreement open, 2550 s). They read a real-part error of 1.55 % at tt, 0.65 % at ss_cold and 1.26 % at ff_hot against 5 %, at most 2.93 % over the mismatch samples and forced offsets, and a phase error of at most 1.16 deg against 3. Noise is at most 0.70 pA/rtHz and the TIA's phase margin at least 85.9 deg. The power-down current summed over every pin, the TIA's wake-up follower, the foot of the OTA's output sink and the present wake-up edges came after those runs. On 9829c5f `signoff sim` (extracted core) reads the same channel counts and errors and a supply of 15.62 uA at tt, and it reads the power-down current, the sum drawn from vdd, vclamp, vref and istep, at 15.32 nA at ff_hot against 20, and ready 18.76 us after pd falls at a falling clk edge, against 20. At ready the TIA output is within 0.57 % of its settled swing with the Randles sensor and 0.73 % with the calibration resistor, against 1 %, the worst over the pd phases run across one stimulus period at the three corners (doc/notes.md). The model agrees with the transistors' sensor count to 0 % at tt and ss_cold, and misses at ff_hot by one count (34 against 33, 3.03 % against 3 %). `signoff run signoff/core.toml` passes DRC, LVS and the core's step.
+The clean-clone run of .ci/run on a37aa18 (2256 s) gives SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/gwalock.toml, where every binding row that has a figure meets its limit except model_agreement, which signoff/pending lists, and both planted faults are caught. The stretch row on I/Q gain mismatch reads 0.20 to 3.99 % over ten samples against 1 %. On the extracted core the channel reads a real-part error of 1.55 % at tt, 0.65 % at ss_cold and 1.26 % at ff_hot against 5 %, at most 2.93 % over the mismatch samples and forced offsets, and a phase error of at most 1.05 deg against 3. Noise is at most 0.70 pA/rtHz, the TIA's phase margin at least 85.9 deg, the supply 15.62 uA at tt, and the power-down current, the sum drawn from vdd, vclamp, vref and istep, 15.32 nA at ff_hot against 20. Ready comes 18.76 us after pd falls at a falling clk edge, against 20. At ready the TIA output is within 0.57 % of its settled swing with the Randles sensor and 0.73 % with the calibration resistor, against 1 %, the worst over the pd phases run across one stimulus period at the three corners (the rows, and `signoff sim` sweeps on the logic of 9829c5f in doc/notes.md). The model agrees with the transistors' sensor count to 0 % at tt and ss_cold, and misses at ff_hot by one count (34 against 33, 3.03 % against 3 %). signoff/core.toml passes DRC, LVS and the core's step.
 
-In the traced stops one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the PSP103 model then defeats every retry (doc/notes.md). Five changes to the circuit and options moved the stops without removing them, and on earlier netlists the present options stopped runs too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
+All eleven channel runs of that CI run went through, but ngspice's transient can stop with 'timestep too small' on this channel. In the traced stops one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the PSP103 model then defeats every retry (doc/notes.md). Five changes to the circuit and options moved the stops without removing them, and on earlier netlists the present options stopped runs too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
 
 The calibration resistor counts about 80 at tt, against 92 in the plan. doc/notes.md and doc/model.md explain this common factor, which the calibration removes. Beyond 1.25 times full scale at tt the count falls short of the line through zero and the calibration count with no flag, so inputs above full scale must be kept out by the sensor's design.
 
-`make flow` (flow/run, the flow bench) takes the control logic through the kit's stock OpenROAD flow in about 2 minutes on two cores, and times the routed block at the slow and fast Liberty corners with a 5 % derate (setup slack 623.56 ns on 9829c5f, hold slack 0.174 ns, no route violation).
+`make flow` (flow/run, the flow bench) takes the control logic through the kit's stock OpenROAD flow in about 2 minutes on two cores, and times the routed block at the slow and fast Liberty corners with a 5 % derate (setup slack 623.56 ns on a37aa18, hold slack 0.174 ns, no route violation).
 
 ## Files
 

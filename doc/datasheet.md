@@ -71,39 +71,39 @@ While pd is high, the bias is off, the istep diode is opened, the comparator clo
 
 ## Performance
 
-The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from `signoff run signoff/gwalock.toml` on commit 37b9d74, and the core's step from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS). In that run the channel bench still carried `.option xtrtol=3`, and six of its eleven runs stopped with 'timestep too small'. The channel figures below come from copies of all eleven of its decks with that option removed, as the bench now runs, and every copy ran through (doc/notes.md). The clean-clone run of .ci/run on d2095d1, whose channel bench runs without the option, gave the same channel and model figures (SIGNOFF OPEN with only model_agreement open, both planted faults caught, 2550 s). The TIA's wake-up follower, the bias release as pd falls, the foot of the OTA's output sink and the present wake-up edges (9829c5f) came after that run. Most rows they can move were run again on 9829c5f with `signoff sim`, and the TIA, supply, power-down, wake-up and flow rows below name those runs; the mismatch samples and the integrator hold time were not run again. There the noise, the integrator common-mode loop, the bias start-up, the channel's counts and its real-part and phase errors at the three corners, the forced offsets included, read as given below, and the model row reads the same (`signoff sim signoff/gwalock.toml model`). The margin is the worst corner's distance from the limit.
+The multiplier-and-integrator core is drawn and simulated from its extracted netlist (capacitance only). The TIA, comparators, bias and drivers are schematics with estimated wire loads and junction areas. The corners are typical (tt, 1.2 V, 25 C), slow and cold (ss_cold: ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast and hot (ff_hot: ff, 1.32 V, 70 C, bcs). Unless the source column says otherwise, every figure comes from the clean-clone run of .ci/run on a37aa18: `signoff run signoff/gwalock.toml` (SIGNOFF OPEN, with only model_agreement open and both planted faults caught) and, for the core's step, `signoff run signoff/core.toml` (SIGNOFF PASS), 2256 s in all. All eleven channel runs of that run went through. Rows that name `signoff sim` runs on 9829c5f come from the same circuits, benches and logic, which a37aa18 changes only in its documents, and the wake-up rows add the pd-phase sweeps of doc/notes.md. The margin is the worst corner's distance from the limit.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Source |
 |---|---|---|---|---|---|---|
 | Real-part admittance error | at most 5 % | 1.55 % | 0.65 % | 1.26 % | 3.45 % | extracted core |
 | Admittance phase error | at most 3 deg | 0.36 deg | 0.48 deg | 0.93 deg | 2.07 deg | extracted core |
 | Real-part error at typical (stretch) | at most 2 % | 1.55 % | | | 0.45 % | extracted core |
-| Real-part and phase error, 4 mismatch samples at tt | at most 5 % and 3 deg | 0.41, 0.86, 2.91 and 1.59 %, 1.16, 1.08, 0.45 and 0.40 deg | | | 2.09 %, 1.84 deg | extracted core |
+| Real-part and phase error, 4 mismatch samples at tt | at most 5 % and 3 deg | 1.56, 0.41, 0.41 and 1.50 %, 0.46, 0.36, 0.30 and 1.05 deg | | | 3.44 %, 1.95 deg | extracted core |
 | Real-part error with 1.5 mV forced at elec, -1.5 and +1.5 mV | at most 5 % | | 0.65 % and 1.75 % | 2.93 % and 1.65 % | 2.07 % | extracted core |
 | Phase error with 1.5 mV forced at elec | at most 3 deg | | 0.48 deg and 0.18 deg | 0.76 deg and 0.07 deg | 2.24 deg | extracted core |
 | Input-referred noise at 10 kHz, .noise estimate | at most 1 pA/rtHz | 0.60 | 0.55 | 0.70 | 0.30 | extracted core, choppers static |
 | TIA phase margin with the sensor | at least 55 deg | 99.0 | 104.5 | 85.9 | 30.9 deg | schematic |
-| TIA phase margin with the calibration resistor | | 75.8 | 82.1 | 64.4 | | schematic, `signoff sim signoff/gwalock.toml tia_loop` on 9829c5f |
-| TIA follower phase margin between the bias and clamp releases, sensor at elec | | 77.9 | 86.6 | 75.2 | | same run |
-| OTA DC gain and GBW, Rf and sensor connected | | 102.0 dB, 9.94 MHz | 102.0 dB, 9.17 MHz | 95.8 dB, 9.39 MHz | | same run |
+| TIA phase margin with the calibration resistor | | 75.8 | 82.1 | 64.4 | | schematic |
+| TIA follower phase margin between the bias and clamp releases, sensor at elec | | 77.9 | 86.6 | 75.2 | | schematic |
+| OTA DC gain and GBW, Rf and sensor connected | | 102.0 dB, 9.94 MHz | 102.0 dB, 9.17 MHz | 95.8 dB, 9.39 MHz | | schematic |
 | Integrator common-mode loop phase margin | at least 55 deg | 85.7 | 89.6 | 83.7 | 28.7 deg | extracted core |
 | Integrator hold time constant | at least 130 us | 214.1 | 279.8 | 168.7 | 38.7 us | extracted core |
-| Supply current while converting, istep included | at most 25 uA at tt | 15.62 uA | 11.61 uA | 21.81 uA | 9.38 uA | extracted core, `signoff sim signoff/gwalock.toml channel --corner tt,ss_cold,ff_hot --samples 0` on 9829c5f |
-| Power-down current, sum over vdd, vclamp, vref and istep | at most 20 nA at ff_hot | 1.46 nA | 0.31 nA | 15.32 nA | 4.68 nA | extracted core, `signoff sim signoff/gwalock.toml wakeup powerdown tia_loop noise startup cmfb_loop --corner tt,ss_cold,ff_hot --samples 0` on 9829c5f |
-| Power-down release to ready, pd at a falling clk edge | at most 20 us | 18.76 | 18.76 | 18.76 | 1.24 us | same run |
-| TIA output at ready against its settled swing, Randles sensor, worst over thirteen pd phases | at most 1 % | 0.39 % | 0.45 % | 0.57 % | 0.43 % | same run and the phase sweeps of doc/notes.md, logic of 9829c5f |
-| TIA output at ready against its settled swing, calibration resistor, worst over seven pd phases (twelve at ss_cold) | at most 1 % | 0.28 % | 0.73 % | 0.39 % | 0.27 % | same |
+| Supply current while converting, istep included | at most 25 uA at tt | 15.62 uA | 11.61 uA | 21.81 uA | 9.38 uA | extracted core |
+| Power-down current, sum over vdd, vclamp, vref and istep | at most 20 nA at ff_hot | 1.46 nA | 0.31 nA | 15.32 nA | 4.68 nA | extracted core; tt and ss_cold from `signoff sim signoff/gwalock.toml powerdown --corner tt,ss_cold,ff_hot --samples 0` on 9829c5f, which reads the same at ff_hot |
+| Power-down release to ready, pd at a falling clk edge | at most 20 us | 18.76 | 18.76 | 18.76 | 1.24 us | extracted core |
+| TIA output at ready against its settled swing, Randles sensor, worst over thirteen pd phases | at most 1 % | 0.39 % | 0.45 % | 0.57 % | 0.43 % | extracted core, rows wakeup_settled_sensor and wakeup_settled_phase, and the phase sweeps of doc/notes.md on the logic of 9829c5f |
+| TIA output at ready against its settled swing, calibration resistor, worst over seven pd phases (twelve at ss_cold) | at most 1 % | 0.28 % | 0.73 % | 0.39 % | 0.27 % | extracted core, row wakeup_settled, and the phase sweeps of doc/notes.md on the logic of 9829c5f |
 | Bias start-up after a supply ramp | at most 20 us | 0 | 0.30 | 0 | 19.7 us | schematic |
-| Model against transistors on the sensor's count_i | at most 3 % | 0 % (40 and 40) | 0 % (45 and 45) | 3.03 % (34 and 33), missed | -0.03 % | model and extracted core, `signoff sim signoff/gwalock.toml model` of 8d6bf0e (doc/model.md) |
+| Model against transistors on the sensor's count_i | at most 3 % | 0 % (40 and 40) | 0 % (45 and 45) | 3.03 % (34 and 33), missed | -0.03 % | model and extracted core (doc/model.md) |
 | I/Q gain mismatch, 10 samples at tt (stretch) | at most 1 % | 0.20 to 3.99 % | | | | extracted core |
 | Core step, one 80 nA pulse of 2.5 us | 100 to 170 mV | 138.7 | 124.0 | 156.7 | 13.3 mV | extracted core, core.toml |
 | Counts: calibration resistor (I, Q), sensor (I, Q) | | 80, 1, 40, 37 | 87, -3, 45, 39 | 69, 2, 33, 33 | | extracted core |
 | Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | | Icarus |
-| Logic after the stock OpenROAD flow: setup slack, hold slack, route violations | at least 0, at least 0, 0 | 623.56 ns, 0.174 ns, 0 | | | | slow and fast Liberty corners, 5 % derate, `signoff sim signoff/gwalock.toml flow` on 9829c5f |
+| Logic after the stock OpenROAD flow: setup slack, hold slack, route violations | at least 0, at least 0, 0 | 623.56 ns, 0.174 ns, 0 | | | | slow and fast Liberty corners, 5 % derate |
 
 One count of the sensor's count_i is about 2.5 % of its real part, and one count of the calibration frame's count_q turns the calibration factor by about 0.7 deg, so the errors move in steps of that size between runs whose trajectories differ slightly (at ff_hot the runs with 1.5 mV forced at elec read 2.93 % with a calibration count_q of 3 and 1.65 % with 2). ngspice's transient can stop with 'timestep too small' on this channel. In the traced cases one Newton update throws a comparator's strongarm out of the rails as its cross-coupled pair starts to regenerate, and a NaN from the transistor model then stops every retry (doc/notes.md). With the bench's present options all eleven sign-off runs go through, but on earlier netlists runs with these options stopped too, so doc/channel_stress.md records the stop rate and signoff/pending keeps the item open.
 
-The supply current rises at ff_hot because the bias currents track rhigh. The power-down current is averaged from 270 to 300 us after pd rises, with the clock running and the sensor at elec. At ff_hot nearly all of it comes from vdd, as off current and gate leakage spread over the comparators, the switch drivers, the OTA's power-down switches and the bias block. Until about 250 us after pd rises the drawn core's floating nodes are still settling, and the sum over 20 to 30 us after pd is 21.25 nA at ff_hot in the same run (doc/notes.md has the breakdown).
+The supply current rises at ff_hot because the bias currents track rhigh. The power-down current is averaged from 270 to 300 us after pd rises, with the clock running and the sensor at elec. At ff_hot nearly all of it comes from vdd, as off current and gate leakage spread over the comparators, the switch drivers, the OTA's power-down switches and the bias block. Until about 250 us after pd rises the drawn core's floating nodes are still settling, and the sum over 20 to 30 us after pd is 21.2 nA at ff_hot in the 9829c5f run (doc/notes.md has the breakdown).
 
 ## Range and linearity
 
