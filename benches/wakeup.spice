@@ -9,7 +9,8 @@ wakeup: pd release with the calibration resistor or the randles sensor driven
 
 * supply and logic inputs: down until tup
 * pd falls at a falling clk edge, as the logic's inputs change, 95 us before a ref_i rise
-* this is the slowest case for ready, with the shortest follower phase before the clamp release
+* this is the slowest case for ready; pd up to 250 ns later, as the flow's sdc allows, shortens
+* ready and the follower phase before the clamp release by as much
 vdd vdd 0 {vdd}
 vss vss 0 0
 vck ck 0 pulse(0 {vdd} 0 {tr} {tr} {tclk/2-tr} {tclk})

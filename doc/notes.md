@@ -346,7 +346,7 @@ The wakeup bench released pd just after a rising clk edge, which the ports no lo
 
 Cause, from hand copies of the 88.75 and 92.55 us decks that save more nodes (not sign-off figures): at ss_cold the OTA's bias line settles about 2 us after pd falls, and its first-stage output o1 falls from vdd 1 to 2 us after pd. That start dips elec by about 4.6 mV against the clamp and moves the double layer (v(sx) - v(elec)) 12 mV off its settled waveform. The double layer then relaxes with Cdl (Rs || Rct), about 0.7 us, and was still about 1 mV off at the clamp release 3.75 us after pd (0.2 mV with the 4.96 us follower phase). The closed loop rang that out through ready: vtia was 14.9 % of its swing off 9 us after pd, crossed zero near 13.7 us and was 1.19 % off at 15 us and 1.25 % at ready.
 
-Fix (9829c5f): the clamp is released at the third rising edge that sees pd low instead of the second, so the follower phase lasts 6.25 us with pd at a falling edge, and ready still comes five edges after the clamp release, so the closed loop keeps the 12.5 us that it needs with the sensor at ss_cold. Ready now comes 18.76 us after pd falls at a falling edge, against 20 us; pd just after a rising edge, which the ports exclude, would give about 19.96 us. The wakeup bench's default pd phase is now a falling edge 95 us before a ref_i rise (tup = 31.25 us, 5 us after the stimulus starts). The logic's testbench and mutation cases follow the new edges.
+Fix (9829c5f): the clamp is released at the third rising edge that sees pd low instead of the second, so the follower phase lasts 6.25 us with pd at a falling edge, and ready still comes five edges after the clamp release, so the closed loop keeps the 12.5 us that it needs with the sensor at ss_cold. Ready now comes 18.76 us after pd falls at a falling edge, against 20 us; pd just after a rising edge, which the ports exclude, would give about 19.96 us. pd up to 250 ns after the falling edge, which the flow's SDC allows, shortens the follower phase to 6.0 us; no wake-up run was made at that phase. The wakeup bench's default pd phase is now a falling edge 95 us before a ref_i rise (tup = 31.25 us, 5 us after the stimulus starts). The logic's testbench and mutation cases follow the new edges.
 
 Runs on the logic of 9829c5f, extracted core (the sweeps ran in a work tree of 7358982 with the two delays of 9829c5f set in rtl/gwalock_ctrl.sv, whose logic, netlists and wakeup deck differ from 9829c5f only in comments and the deck's default tup, which --at sets):
 
